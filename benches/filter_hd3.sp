@@ -1,0 +1,91 @@
+delta-tune filter, HD3 of the filter alone
+* ------------------------------------------------------------------
+* filter_hd3.sp    HD3 at 100 kHz, 0.3 V peak differential
+* ------------------------------------------------------------------
+.param vdd=1.2
+.param trim_code=6
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+
+.include /tmp/filter/xschem/dt_gm.spice
+.include /tmp/filter/xschem/dt_gm1.spice
+.include /tmp/filter/xschem/dt_cmamp.spice
+.include /tmp/filter/xschem/dt_gmcore.spice
+.include ../spice/dt_biquad.spice
+
+* ---- trim code to static levels -----------------------------------
+.param t0 = {trim_code - 2*floor(trim_code/2)}
+.param t1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param t2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param t3 = {floor(trim_code/8)}
+
+* ---- supplies and trim --------------------------------------------
+VDD VDDA 0 {vdd}
+VSS VSSA 0 0
+VT0 T0 VSSA {t0*vdd}
+VT1 T1 VSSA {t1*vdd}
+VT2 T2 VSSA {t2*vdd}
+VT3 T3 VSSA {t3*vdd}
+
+* ---- common-mode references, 10 uA into rppd ----------------------
+IRX VDDA VCMX 10u
+XRX VCMX VSSA VSSA rppd w=0.5e-6 l=32.8e-6 m=1 b=0 ; 17k, 0.17 V
+IRO VDDA VCMO 10u
+XRO VCMO VSSA VSSA rppd w=0.5e-6 l=52.3e-6 m=1 b=0 ; 27k, 0.27 V
+
+* ---- tone from the DAC load, 0.3 V peak differential --------------
+* Sine currents into the 1k loads give a source of 1k impedance that
+* swings each side from 5 mV to 305 mV.
+IDP VDDA INP dc 155u sin(155u 150u 100k 0 0 0)
+IDN VDDA INN dc 155u sin(155u 150u 100k 0 0 180)
+XRP INP VSSA VSSA rppd w=2e-6 l=7.44e-6 m=1 b=0 ; 1k DAC load
+XRN INN VSSA VSSA rppd w=2e-6 l=7.44e-6 m=1 b=0 ; 1k DAC load
+
+* ---- filter, bias core and board load -----------------------------
+XCORE VBP VBN VDDA VSSA dt_gmcore
+XF INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN VDDA VSSA dt_biquad
+RLP OUTP VSSA 100k
+RLN OUTN VSSA 100k
+CLP OUTP VSSA 10p
+CLN OUTN VSSA 10p
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+* sentinels, so that a failed run prints nothing
+let h1 = -1
+let span = 0
+let hd3 = 1
+
+* ---- four whole periods after 20 us of settling ------------------
+tran 10n 60u 20u 10n
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+let npts = length(vd)
+
+* Fourier sums with trapezoid end weights over exactly four periods
+let weight = unitvec(npts)
+let weight[0] = 0.5
+let weight[npts-1] = 0.5
+let wt = 2*pi*100e3*time
+let a1 = mean(weight*vd*cos(wt))
+let b1 = mean(weight*vd*sin(wt))
+let a3 = mean(weight*vd*cos(3*wt))
+let b3 = mean(weight*vd*sin(3*wt))
+let h1 = sqrt(a1^2 + b1^2)
+let h3 = sqrt(a3^2 + b3^2)
+let span = time[npts-1] - time[0]
+
+* print only for a full window and a live output
+if (span > 39.9e-6) & (span < 40.1e-6) & (h1 > 1e-3)
+  let hd3 = 20*log10(h3/h1)
+end
+if hd3 < 0
+  echo "hd3_dbc = $&hd3"
+end
+.endc
+.end

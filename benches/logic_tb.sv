@@ -1,0 +1,206 @@
+// ============================================================================
+// logic_tb.sv          Self-checking testbench of dt_logic
+// ============================================================================
+
+`timescale 1ps / 1ps
+
+module logic_tb;
+
+    // ------------------------------------------------------------------------
+    // Settings
+    // ------------------------------------------------------------------------
+
+    localparam int PERIOD      = 8138;      // 122.88 MHz
+    localparam int MEAN_CLOCKS = 4096;
+    localparam int RANDOM_RUN  = 20000;
+    localparam int MAX_REPORTS = 20;
+
+    logic        clk   = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [15:0] word  = 16'h8000;
+    logic [30:0] therm;
+
+    int        failures     = 0;
+    int        reports      = 0;
+    int        seed         = 1;
+    bit        checking     = 1'b0;
+    bit [30:0] unknown_bits = '0;
+
+    dt_logic dut (
+        .CLK   (clk),
+        .RST_N (rst_n),
+        .WORD  (word),
+        .THERM (therm)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // ------------------------------------------------------------------------
+    // Helpers
+    // ------------------------------------------------------------------------
+
+    function automatic int code_of(input logic [30:0] value);
+        return $countones(value);
+    endfunction
+
+    function automatic logic [30:0] therm_of(input int code);
+        return ~(31'h7FFF_FFFF << code);
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        if (reports < MAX_REPORTS) begin
+            reports++;
+            $display("FAIL at %0t ps: %s", $time, message);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reference model
+    // ------------------------------------------------------------------------
+
+    // Same pipeline as the RTL, in integer arithmetic: input register,
+    // code register, thermometer register.
+    int ref_word_q, ref_error_1, ref_error_2, ref_code, ref_sum;
+    logic [30:0] ref_therm;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ref_word_q  <= 32768;
+            ref_error_1 <= 0;
+            ref_error_2 <= 0;
+            ref_code    <= 16;
+            ref_therm   <= therm_of(16);
+        end else begin
+            ref_sum      = 163840 + 26 * ref_word_q + 2 * ref_error_1 - ref_error_2;
+            ref_word_q  <= int'(word);
+            ref_error_1 <= ref_sum % 65536;
+            ref_error_2 <= ref_error_1;
+            ref_code    <= ref_sum / 65536;
+            ref_therm   <= therm_of(ref_code);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checks at mid-cycle
+    // ------------------------------------------------------------------------
+
+    always @(negedge clk) begin
+        if (checking) begin
+            int code;
+
+            for (int i = 0; i < 31; i++)
+                if ($isunknown(therm[i]))
+                    unknown_bits[i] = 1'b1;
+
+            code = code_of(therm);
+            if (therm !== therm_of(code))
+                fail($sformatf("therm %h is no thermometer code", therm));
+            if (therm !== ref_therm)
+                fail($sformatf("therm %h, reference %h", therm, ref_therm));
+            if (rst_n && (code < 1 || code > 30))
+                fail($sformatf("code %0d out of range", code));
+            if (!rst_n && therm !== therm_of(16))
+                fail($sformatf("therm %h during reset", therm));
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Stimulus
+    // ------------------------------------------------------------------------
+
+    task automatic clocks(input int count);
+        repeat (count) @(negedge clk);
+    endtask
+
+    task automatic check_mean(input logic [15:0] value);
+        real sum = 0.0;
+        real mean, expected;
+
+        word = value;
+        clocks(8);
+        for (int n = 0; n < MEAN_CLOCKS; n++) begin
+            @(negedge clk);
+            sum += code_of(therm);
+        end
+        mean     = sum / MEAN_CLOCKS;
+        expected = 2.5 + 26.0 * value / 65536.0;
+        if (mean < expected - 0.01 || mean > expected + 0.01)
+            fail($sformatf("word %h mean %f, expected %f", value, mean, expected));
+    endtask
+
+    task automatic hold_word(input logic [15:0] value, input int count);
+        word = value;
+        clocks(count);
+    endtask
+
+    initial begin : stimulus
+        logic [15:0] random_word;
+
+        // Reset with a moving word
+        checking = 1'b1;
+        for (int n = 0; n < 8; n++) begin
+            word = 16'($random(seed));
+            @(negedge clk);
+        end
+
+        // Release on the clock
+        @(posedge clk);
+        #(PERIOD / 4) rst_n = 1'b1;
+        clocks(4);
+
+        // Mean code
+        check_mean(16'h4000);
+        check_mean(16'hC000);
+        check_mean(16'h8000);
+        check_mean(16'h0000);
+        check_mean(16'hFFFF);
+        check_mean(16'h0001);
+        check_mean(16'h1234);
+        check_mean(16'hABCD);
+        for (int n = 0; n < 4; n++) begin
+            random_word = 16'($random(seed));
+            check_mean(random_word);
+        end
+
+        // Full-scale words held
+        hold_word(16'h0000, 2000);
+        hold_word(16'hFFFF, 2000);
+
+        // Latency: the word sampled at edge k reaches THERM after edge k + 2
+        hold_word(16'h0000, 16);
+        word = 16'hFFFF;
+        @(posedge clk);
+        @(negedge clk);
+        if (code_of(therm) > 4)
+            fail("therm moved after the sampling edge");
+        @(negedge clk);
+        if (code_of(therm) > 4)
+            fail("therm moved one edge after the sampling edge");
+        @(negedge clk);
+        if (code_of(therm) < 27)
+            fail("therm still old two edges after the sampling edge");
+
+        // Random words every clock
+        for (int n = 0; n < RANDOM_RUN; n++) begin
+            word = 16'($random(seed));
+            @(negedge clk);
+        end
+
+        // Asynchronous reset in mid-cycle
+        @(posedge clk);
+        #(PERIOD / 8) rst_n = 1'b0;
+        #1;
+        if (therm !== therm_of(16))
+            fail($sformatf("therm %h right after asynchronous reset", therm));
+        clocks(4);
+        @(posedge clk);
+        #(PERIOD / 4) rst_n = 1'b1;
+        hold_word(16'h8000, 64);
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", $countones(unknown_bits));
+        $finish;
+    end
+
+endmodule

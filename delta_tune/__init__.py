@@ -1,0 +1,1 @@
+# -- __init__.py        delta-tune production cutoff trim ----------------

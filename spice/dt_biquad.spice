@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------
+* dt_biquad.spice    gm-C biquad with its common-mode loops
+* ------------------------------------------------------------------
+* dt_biquad_cmfb brings out both common-mode feedback nets (amplifier
+* side and sink side) so that a testbench can break either loop.
+* dt_biquad ties each pair together and is the block that is placed.
+
+.subckt dt_biquad INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN VDDA VSSA
+XB INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN CMX CMX CMO CMO VDDA VSSA
++ dt_biquad_cmfb
+.ends dt_biquad
+
+.subckt dt_biquad_cmfb INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN
++ CMXAMP CMX CMOAMP CMO VDDA VSSA
+
+* ---- transconductors -------------------------------------------
+XG1 INP  INN  XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
+XG2 OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm
+XG3 XN   XP   XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm
+* the output loop drives every Gm4 sink, fixed part included
+XG4 XP   XN   OUTP OUTN T0 T1 T2 T3 VBP CMO CMO VDDA VSSA dt_gm
+
+* ---- common-mode loops ------------------------------------------
+XAX XP   XN   VCMX CMXAMP VBP VDDA VSSA dt_cmamp
+XAO OUTP OUTN VCMO CMOAMP VBP VDDA VSSA dt_cmamp
+
+* ---- C1 on node x -----------------------------------------------
+* plates alternate so that each pin sees the same bottom-plate load
+XC1A XP XN   cap_cmim w=67.4e-6 l=67.4e-6 ; 6.8 pF, 4 units give 27 pF floating
+XC1B XN XP   cap_cmim w=67.4e-6 l=67.4e-6 ; as XC1A
+XC1C XP XN   cap_cmim w=67.4e-6 l=67.4e-6 ; as XC1A
+XC1D XN XP   cap_cmim w=67.4e-6 l=67.4e-6 ; as XC1A
+XCXP XP VSSA cap_cmim w=81.6e-6 l=81.6e-6 ; 10 pF, dominant pole of the x loop
+XCXN XN VSSA cap_cmim w=81.6e-6 l=81.6e-6 ; as XCXP
+
+* ---- C2 on the output -------------------------------------------
+XC2A OUTP OUTN cap_cmim w=69.1e-6 l=69.1e-6 ; 7.2 pF, 4 units give 29 pF floating
+XC2B OUTN OUTP cap_cmim w=69.1e-6 l=69.1e-6 ; as XC2A
+XC2C OUTP OUTN cap_cmim w=69.1e-6 l=69.1e-6 ; as XC2A
+XC2D OUTN OUTP cap_cmim w=69.1e-6 l=69.1e-6 ; as XC2A
+* the board gives 10 pF per pin, this adds 4 pF for the output loop margin
+XCOP OUTP VSSA cap_cmim w=51.6e-6 l=51.6e-6 ; 4 pF, output loop phase margin at code 15
+XCON OUTN VSSA cap_cmim w=51.6e-6 l=51.6e-6 ; as XCOP
+
+* ---- estimated wiring -------------------------------------------
+XWXP XP   VSSA cparasitic c=200f ; transconductor drains and C1 routing
+XWXN XN   VSSA cparasitic c=200f ; as XWXP
+XWOP OUTP VSSA cparasitic c=300f ; route to the output pads
+XWON OUTN VSSA cparasitic c=300f ; as XWOP
+
+.ends dt_biquad_cmfb
