@@ -32,8 +32,11 @@ cosim:
 signoff: all
 	signoff run signoff/delta_tune.toml
 
+STEP_RUN := build/signoff/delta_tune.sim.macro_step/spec/macro_step/tt/macro
+
 step: all
 	signoff sim signoff/delta_tune.toml macro_step --corner tt
+	$(PYTHON) scripts/plot_step.py $(STEP_RUN)/macro_step.txt build/step_tt.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,4 @@
-delta-tune filter, HD3 of the filter alone
-* ------------------------------------------------------------------
-* filter_hd3.sp    HD3 at 100 kHz, 0.3 V peak differential
-* ------------------------------------------------------------------
+* filter_hd3.sp   HD3 of the filter alone, 100 kHz at 0.3 V peak differential
 .param vdd=1.2
 .param trim_code=6
 
@@ -9,11 +6,7 @@ delta-tune filter, HD3 of the filter alone
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 
-.include /tmp/filter/xschem/dt_gm.spice
-.include /tmp/filter/xschem/dt_gm1.spice
-.include /tmp/filter/xschem/dt_cmamp.spice
-.include /tmp/filter/xschem/dt_gmcore.spice
-.include ../spice/dt_biquad.spice
+.include $ROOT/spice/dt_biquad.spice
 
 * ---- trim code to static levels -----------------------------------
 .param t0 = {trim_code - 2*floor(trim_code/2)}
@@ -29,11 +22,11 @@ VT1 T1 VSSA {t1*vdd}
 VT2 T2 VSSA {t2*vdd}
 VT3 T3 VSSA {t3*vdd}
 
-* ---- common-mode references, 10 uA into rppd ----------------------
-IRX VDDA VCMX 10u
-XRX VCMX VSSA VSSA rppd w=0.5e-6 l=32.8e-6 m=1 b=0 ; 17k, 0.17 V
-IRO VDDA VCMO 10u
-XRO VCMO VSSA VSSA rppd w=0.5e-6 l=52.3e-6 m=1 b=0 ; 27k, 0.27 V
+* ---- common-mode references from the bias block ------------------
+IREF IREF_SRC IREF 10u
+RIREF IREF_SRC 0 10meg
+VIREF IREF_SRC 0 0
+XBIAS IREF VBPC VBC VCMX VCMO VDDA VSSA dt_bias
 
 * ---- tone from the DAC load, 0.3 V peak differential --------------
 * Sine currents into the 1k loads give a source of 1k impedance that

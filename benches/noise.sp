@@ -1,59 +1,38 @@
-delta-tune filter, in-band output noise
-* ------------------------------------------------------------------
-* filter_noise.sp    differential output noise at 100 kHz
-* ------------------------------------------------------------------
-.param vdd=1.2
-.param trim_code=6
+* noise.sp   in-band differential output noise, DAC at mid code
 
+* ============================================================================
+* Models and parameters
+* ============================================================================
+* ngspice devices are silent in transient, so the noise of the clocked DAC is
+* estimated here from .noise with every cell static at mid code and the
+* latches transparent.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.param vdd=1.2
+.param trim_code=6
+.param dac_code=16
+.include $ROOT/spice/dt_unit.spice
+.include $ROOT/spice/dt_dac.spice
+.include $ROOT/spice/dt_biquad.spice
+.include $ROOT/benches/parts/front.inc
 
-.include /tmp/filter/xschem/dt_gm.spice
-.include /tmp/filter/xschem/dt_gm1.spice
-.include /tmp/filter/xschem/dt_cmamp.spice
-.include /tmp/filter/xschem/dt_gmcore.spice
-.include ../spice/dt_biquad.spice
+* ============================================================================
+* Filter and board
+* ============================================================================
+xf dacp dacn outp outn vcmx vcmo trim0 trim1 trim2 trim3 gm_vbp gm_vbn
++ vdda 0 dt_biquad
+rlp outp 0 100k
+rln outn 0 100k
+clp outp 0 10p
+cln outn 0 10p
 
-* ---- trim code to static levels -----------------------------------
-.param t0 = {trim_code - 2*floor(trim_code/2)}
-.param t1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
-.param t2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
-.param t3 = {floor(trim_code/8)}
-
-* ---- supplies and trim --------------------------------------------
-VDD VDDA 0 {vdd}
-VSS VSSA 0 0
-VT0 T0 VSSA {t0*vdd}
-VT1 T1 VSSA {t1*vdd}
-VT2 T2 VSSA {t2*vdd}
-VT3 T3 VSSA {t3*vdd}
-
-* ---- common-mode references, 10 uA into rppd ----------------------
-IRX VDDA VCMX 10u
-XRX VCMX VSSA VSSA rppd w=0.5e-6 l=32.8e-6 m=1 b=0 ; 17k, 0.17 V
-IRO VDDA VCMO 10u
-XRO VCMO VSSA VSSA rppd w=0.5e-6 l=52.3e-6 m=1 b=0 ; 27k, 0.27 V
-
-* ---- DAC at mid code ----------------------------------------------
-* The 1k loads carry the DAC's thermal noise. The cell current noise
-* is left out here.
-IDP VDDA INP dc 155u ac 1u
-IDN VDDA INN 155u
-XRP INP VSSA VSSA rppd w=2e-6 l=7.44e-6 m=1 b=0 ; 1k DAC load
-XRN INN VSSA VSSA rppd w=2e-6 l=7.44e-6 m=1 b=0 ; 1k DAC load
-
-* ---- filter, bias core and board load -----------------------------
-XCORE VBP VBN VDDA VSSA dt_gmcore
-XF INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN VDDA VSSA dt_biquad
-RLP OUTP VSSA 100k
-RLN OUTN VSSA 100k
-CLP OUTP VSSA 10p
-CLN OUTN VSSA 10p
+* input reference for .noise only, zero at DC
+iin 0 dacp dc 0 ac 1u
 
 .control
 set num_threads=1
-noise v(outp,outn) IDP lin 1 100k 100k 1
+noise v(outp,outn) iin lin 1 100k 100k 1
 setplot noise1
 let vn = -1
 let vn = 1e9*onoise_spectrum
@@ -198,7 +177,7 @@ let bias_core = onoise_n.xcore.xmp1.nsg13_lv_pmos^2 + onoise_n.xcore.xmp2.nsg13_
 let bias_core = bias_core + onoise_n.xcore.xmp3.nsg13_lv_pmos^2 + onoise_n.xcore.xmn1.nsg13_lv_nmos^2
 let bias_core = bias_core + onoise_n.xcore.xmn2.nsg13_lv_nmos^2 + onoise_n.xcore.xmn3.nsg13_lv_nmos^2
 let bias_core = bias_core + onoise_n.xcore.xrc.nr1^2
-let dac_loads = onoise_n.xrp.nr1^2 + onoise_n.xrn.nr1^2
+let dac_loads = onoise_n.xdac.xrloadp.nr1^2 + onoise_n.xdac.xrloadn.nr1^2
 
 * ---- three largest groups -----------------------------------------
 * Each pass reports the largest group left and then removes it.
