@@ -12,14 +12,14 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-LEVELS = ("ic_outp", "ic_outn", "ic_xp", "ic_xn")
+LEVELS = ("quarter_outp", "quarter_outn", "quarter_xp", "quarter_xn")
 
 # Nodes of the macro that take the quarter-scale levels of the capture
 MACRO_NODES = {
-    "ic_outp": "outp",
-    "ic_outn": "outn",
-    "ic_xp":   "xdut.xfilter.xb.xp",
-    "ic_xn":   "xdut.xfilter.xb.xn",
+    "quarter_outp": "outp",
+    "quarter_outn": "outn",
+    "quarter_xp":   "xdut.xfilter.xb.xp",
+    "quarter_xn":   "xdut.xfilter.xb.xn",
 }
 
 
@@ -87,11 +87,16 @@ def main():
     code = int(round(capture["trim_code"]))
 
     # whole macro at the returned code, filter nodes started at the quarter level
+    quarter = capture["quarter_outp"] - capture["quarter_outn"]
     lines = []
     for line in deck_body(ROOT / "benches/macro_step.sp"):
         if line.strip().lower().startswith(".param trim_code"):
             line = f".param trim_code = {code}"
+        if line.strip().startswith("meas tran level_before"):
+            line = f"let level_before = {quarter:.6g}"
         lines.append(line)
+    if not any(line.startswith("let level_before") for line in lines):
+        fail("the macro deck has no level_before measure to replace")
     lines.insert(0, ".ic " + " ".join(f"v({MACRO_NODES[key]})={capture[key]:.6g}" for key in LEVELS))
     step = run("macro", lines, work / "macro")
 

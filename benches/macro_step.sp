@@ -153,6 +153,8 @@ let tend = tstep + 1.6e-6
 tran 1n $&tend 0 1n
 
 * settled levels before and after the step
+* The command bench replaces the first measure with the settled quarter-scale
+* level of the trimmed block, because the reset code disturbs the record.
 let vd = v(outp) - v(outn)
 let before_from = tstep - 40e-9
 let final_from = tend - 40e-9

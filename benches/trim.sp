@@ -193,10 +193,6 @@ option reltol=1e-3
 
 * capture at the nominal code
 tran 1n 3.2u
-meas tran ic_outp find v(outp) at=29n
-meas tran ic_outn find v(outn) at=29n
-meas tran ic_xp find v(xfilter.xb.xp) at=29n
-meas tran ic_xn find v(xfilter.xb.xn) at=29n
 wrdata capture.txt v(outp) v(outn)
 shell PYTHONPATH=$ROOT python3 -m delta_tune.spicetrim capture.txt --code 6 --capture capture.csv --raw code.raw
 
@@ -206,6 +202,17 @@ let returned = code
 echo "trim_code = $&returned"
 alterparam trim_code = $&returned
 reset
+
+* quarter-scale levels at the returned code, for the whole-macro step
+op
+let quarter_outp = v(outp)
+let quarter_outn = v(outn)
+let quarter_xp = v(xfilter.xb.xp)
+let quarter_xn = v(xfilter.xb.xn)
+echo "quarter_outp = $&quarter_outp"
+echo "quarter_outn = $&quarter_outn"
+echo "quarter_xp = $&quarter_xp"
+echo "quarter_xn = $&quarter_xn"
 ac dec 50 10k 10meg
 let gain = vdb(outp, outn)
 meas ac gain_dc find gain at=10k
