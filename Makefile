@@ -7,7 +7,7 @@ CELLS    := dt_latch dt_driver dt_source dt_bias dt_gm dt_gm1 dt_cmamp dt_gmcore
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim signoff test step clean
+.PHONY: all netlists cosim signoff test step crossings clean
 
 all: netlists cosim
 
@@ -37,6 +37,22 @@ STEP_RUN := build/signoff/delta_tune.sim.macro_step/spec/macro_step/tt/macro
 step: all
 	signoff sim signoff/delta_tune.toml macro_step --corner tt
 	$(PYTHON) scripts/plot_step.py $(STEP_RUN)/macro_step.txt build/step_tt.png
+
+# crossings of the ranges, outside CI -----------------------------------------
+
+CROSS_CONFIG  := benches/crossings/crossings.toml
+CROSS_BENCHES := unit startup headroom cm_loop noise trim
+CROSS_CORNERS := ss_cold ff_hot_low ss_cold_low_passives ff_hot_high_passives
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSS_CORNERS); do \
+	  ( for bench in $(CROSS_BENCHES); do \
+	      signoff sim $(CROSS_CONFIG) $$bench --corner $$corner --samples 0 \
+	        --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	@cat build/crossings/*.log | grep -E '^(row|[a-z_]+ [a-z_]+:)' | tee build/crossings/summary.txt
 
 test:
 	$(PYTHON) -m pytest -q tests
