@@ -75,10 +75,10 @@ The findings of the first review are listed in the following table.
      - VCMX moved with the rppd corner, and extreme words reached the DAC
        rails, leaving the Gm1 pair 3 mV of margin at ff, 125 C.
      - loses margin
-     - Codes 1 to 30 only (u = 2.5 + 26 WORD/65536). VCMX of 0.17 V and VCMO
-       of 0.27 V.
-     - ``logic`` bench (codes 1 to 30); the headroom check at ff, 125 C is
-       listed in signoff/pending
+     - Codes 1 to 30 only (u = 2.5 + 26 WORD/65536). VCMO of 0.27 V. VCMX was
+       later raised to 0.236 V (case 10).
+     - ``logic`` bench (codes 1 to 30); ``headroom`` bench (Gm1 pair and x
+       sinks at codes 1 and 30, -40 and 125 C, 1.08 and 1.32 V, every corner)
    * - 9
      - The cell area held 0.25% only at 27 C. At -40 C the overdrive falls to
        0.2 V and 110 um2 gives 0.215%.
@@ -107,9 +107,12 @@ are listed in the following table.
        headroom of Gm1 when hot and of the sinks when cold.
      - loses margin
      - VCMX and VCMO are one unit current (a copy of IREF) in rppd, flat over
-       temperature and following the DAC levels over the resistor corner.
-     - ``cm_loop`` (cm_error_mv); the operating-point check at ff, 125 C with
-       codes 1 and 30 is listed in signoff/pending
+       temperature and following the DAC levels over the resistor corner. The
+       operating-point check then showed the fixed x sinks in triode at 125 C
+       (-51 mV of margin at ff, -13 mV at ss), so VCMX was raised to 0.236 V,
+       the sink current density halved and the Gm1 pair lengthened to 2.5 um.
+     - ``headroom`` bench (rows gm1_pair_headroom and x_sink_headroom);
+       ``cm_loop`` (cm_error_mv)
    * - 11
      - TRIM switched the tails but not the sinks, so at code 0 the fixed x
        sinks exceed the tails and node x collapses, and at code 15 the loop

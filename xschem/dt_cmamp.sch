@@ -54,15 +54,15 @@ C {devices/lab_pin.sym} 1320 -530 0 1 {name=l18 lab=TAIL}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l20 lab=VCM}
 T {as MA} 1330 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MDA l=2u w=22.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MDA l=2u w=45u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l21 lab=DUMP}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l22 lab=DUMP}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l24 lab=VSSA}
 T {balances MDB drain voltage} 1030 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MDB l=2u w=22.5u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MDB l=2u w=45u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l25 lab=VCM}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l26 lab=VCM}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l27 lab=VSSA}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l28 lab=VSSA}
-T {loop sinks at balance: 15 uA, 1.5u fingers} 1330 -250 0 0 0.2 0.2 {}
+T {15 uA at balance, same density as the loop sinks} 1330 -250 0 0 0.2 0.2 {}

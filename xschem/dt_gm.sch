@@ -52,25 +52,25 @@ C {devices/lab_pin.sym} 420 -630 0 1 {name=l16 lab=SN14}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l17 lab=SN14}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l18 lab=OUTP}
 T {pair half, as MPP14} 430 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MFP14 l=2u w=3u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MFP14 l=2u w=6u ng=4 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l19 lab=VBN}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l20 lab=OUTP}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l21 lab=VSSA}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l22 lab=VSSA}
-T {fixed sink, about 2/3 of tail} 130 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MFN14 l=2u w=3u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {2/3 of tail, 4 fingers, vdsat below x when hot} 130 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MFN14 l=2u w=6u ng=4 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l24 lab=OUTN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l25 lab=VSSA}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l26 lab=VSSA}
 T {fixed sink, as MFP14} 430 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MLP14 l=2u w=1.5u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MLP14 l=2u w=3u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l27 lab=VCM}
 C {devices/lab_pin.sym} 120 -280 0 1 {name=l28 lab=OUTP}
 C {devices/lab_pin.sym} 120 -220 0 1 {name=l29 lab=VSSA}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l30 lab=VSSA}
-T {loop sink, about 1/3 of tail} 130 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MLN14 l=2u w=1.5u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {1/3 of tail, density of MFP14} 130 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MLN14 l=2u w=3u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l31 lab=VCM}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l32 lab=OUTN}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l33 lab=VSSA}
@@ -106,25 +106,25 @@ C {devices/lab_pin.sym} 1120 -630 0 1 {name=l50 lab=SN8}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l51 lab=SN8}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l52 lab=OUTP}
 T {unit pair half, 8 units} 1130 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=2u w=3u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=2u w=6u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l53 lab=FIXG8}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l54 lab=OUTP}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l56 lab=VSSA}
 T {unit fixed sink, 8 units} 830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MFN8 l=2u w=3u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MFN8 l=2u w=6u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l57 lab=FIXG8}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l58 lab=OUTN}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 lab=VSSA}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l60 lab=VSSA}
 T {unit fixed sink, 8 units} 1130 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=MLP8 l=2u w=1.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=MLP8 l=2u w=3u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l61 lab=LOOPG8}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l62 lab=OUTP}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l63 lab=VSSA}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l64 lab=VSSA}
 T {unit loop sink, 8 units} 830 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MLN8 l=2u w=1.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MLN8 l=2u w=3u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l65 lab=LOOPG8}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l66 lab=OUTN}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l67 lab=VSSA}
@@ -160,25 +160,25 @@ C {devices/lab_pin.sym} 1820 -630 0 1 {name=l84 lab=SN4}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l85 lab=SN4}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l86 lab=OUTP}
 T {unit pair half, 4 units} 1830 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=2u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=2u w=6u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l87 lab=FIXG4}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l88 lab=OUTP}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l89 lab=VSSA}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l90 lab=VSSA}
 T {unit fixed sink, 4 units} 1530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MFN4 l=2u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MFN4 l=2u w=6u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l91 lab=FIXG4}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l92 lab=OUTN}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l93 lab=VSSA}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l94 lab=VSSA}
 T {unit fixed sink, 4 units} 1830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MLP4 l=2u w=1.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MLP4 l=2u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l95 lab=LOOPG4}
 C {devices/lab_pin.sym} 1520 -280 0 1 {name=l96 lab=OUTP}
 C {devices/lab_pin.sym} 1520 -220 0 1 {name=l97 lab=VSSA}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l98 lab=VSSA}
 T {unit loop sink, 4 units} 1530 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MLN4 l=2u w=1.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MLN4 l=2u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l99 lab=LOOPG4}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l100 lab=OUTN}
 C {devices/lab_pin.sym} 1820 -220 0 1 {name=l101 lab=VSSA}
@@ -214,25 +214,25 @@ C {devices/lab_pin.sym} 2520 -630 0 1 {name=l118 lab=SN2}
 C {devices/lab_pin.sym} 2520 -600 0 1 {name=l119 lab=SN2}
 C {devices/lab_pin.sym} 2520 -570 0 1 {name=l120 lab=OUTP}
 T {unit pair half, 2 units} 2530 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=2u w=3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=2u w=6u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l121 lab=FIXG2}
 C {devices/lab_pin.sym} 2220 -430 0 1 {name=l122 lab=OUTP}
 C {devices/lab_pin.sym} 2220 -370 0 1 {name=l123 lab=VSSA}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l124 lab=VSSA}
 T {unit fixed sink, 2 units} 2230 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MFN2 l=2u w=3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MFN2 l=2u w=6u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -400 0 0 {name=l125 lab=FIXG2}
 C {devices/lab_pin.sym} 2520 -430 0 1 {name=l126 lab=OUTN}
 C {devices/lab_pin.sym} 2520 -370 0 1 {name=l127 lab=VSSA}
 C {devices/lab_pin.sym} 2520 -400 0 1 {name=l128 lab=VSSA}
 T {unit fixed sink, 2 units} 2530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MLP2 l=2u w=1.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MLP2 l=2u w=3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -250 0 0 {name=l129 lab=LOOPG2}
 C {devices/lab_pin.sym} 2220 -280 0 1 {name=l130 lab=OUTP}
 C {devices/lab_pin.sym} 2220 -220 0 1 {name=l131 lab=VSSA}
 C {devices/lab_pin.sym} 2220 -250 0 1 {name=l132 lab=VSSA}
 T {unit loop sink, 2 units} 2230 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=MLN2 l=2u w=1.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=MLN2 l=2u w=3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -250 0 0 {name=l133 lab=LOOPG2}
 C {devices/lab_pin.sym} 2520 -280 0 1 {name=l134 lab=OUTN}
 C {devices/lab_pin.sym} 2520 -220 0 1 {name=l135 lab=VSSA}
@@ -268,25 +268,25 @@ C {devices/lab_pin.sym} 3220 -630 0 1 {name=l152 lab=SN1}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l153 lab=SN1}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l154 lab=OUTP}
 T {unit pair half} 3230 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=2u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l155 lab=FIXG1}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l156 lab=OUTP}
 C {devices/lab_pin.sym} 2920 -370 0 1 {name=l157 lab=VSSA}
 C {devices/lab_pin.sym} 2920 -400 0 1 {name=l158 lab=VSSA}
 T {unit fixed sink} 2930 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MFN1 l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MFN1 l=2u w=6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l159 lab=FIXG1}
 C {devices/lab_pin.sym} 3220 -430 0 1 {name=l160 lab=OUTN}
 C {devices/lab_pin.sym} 3220 -370 0 1 {name=l161 lab=VSSA}
 C {devices/lab_pin.sym} 3220 -400 0 1 {name=l162 lab=VSSA}
 T {unit fixed sink} 3230 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=MLP1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=MLP1 l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -250 0 0 {name=l163 lab=LOOPG1}
 C {devices/lab_pin.sym} 2920 -280 0 1 {name=l164 lab=OUTP}
 C {devices/lab_pin.sym} 2920 -220 0 1 {name=l165 lab=VSSA}
 C {devices/lab_pin.sym} 2920 -250 0 1 {name=l166 lab=VSSA}
 T {unit loop sink} 2930 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MLN1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MLN1 l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -250 0 0 {name=l167 lab=LOOPG1}
 C {devices/lab_pin.sym} 3220 -280 0 1 {name=l168 lab=OUTN}
 C {devices/lab_pin.sym} 3220 -220 0 1 {name=l169 lab=VSSA}

@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 420 -480 0 1 {name=l20 lab=NC}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l21 lab=VSSA}
 C {devices/lab_pin.sym} 420 -450 0 1 {name=l22 lab=VSSA}
 T {as MN1} 430 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -450 0 0 {name=MN3 l=2u w=13.5u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -450 0 0 {name=MN3 l=2u w=30u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -450 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 720 -480 0 1 {name=l24 lab=VBN}
 C {devices/lab_pin.sym} 720 -420 0 1 {name=l25 lab=VSSA}
 C {devices/lab_pin.sym} 720 -450 0 1 {name=l26 lab=VSSA}
-T {sink reference, 1.5u fingers as the sinks} 730 -400 0 0 0.2 0.2 {}
+T {sink reference, 20 fingers: 2/3 of a dt_gm tail} 730 -400 0 0 0.2 0.2 {}
 
 T {---- start-up ----} 950 -920 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MS2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -9,7 +9,9 @@ Each entry is a failure met while the design was built, with its cause and the f
 | The cell source sat at 0.20 V across its drain at ss_cold, short of its 0.25 V overdrive | The cascode gate diode (1/0.65 um) left too little drop below VDDA | Diode lengthened to 1.3 um, which leaves 0.31 V at ss_cold and 0.42 V at ff, 125 C |
 | The switch common node reached 0.67 V at ss_cold, close to the 0.71 V limit | 2 um switches needed 0.66 V of gate drive at 10 uA | Switches widened to 6 um (0.63 V at ss_cold) |
 | The unit bench read no crossing | The kit buffers were connected input first; the kit's pin order is output, input, supplies | Instances corrected to `X A VDD VSS` |
-| The array's DC sweep took 79 s a sample | Every code step flips a latch, and each point fell back to gmin stepping | The mismatch bench steps the code in a transient (48 s) and reads each step at the same delay, so the settling left cancels in sigma/mean |
+| The array's DC sweep took 79 s a sample | Every code step flips a latch, and each point falls back to gmin stepping | A transient version (48 s) was tried and dropped, see the next line; the DC sweep stays, and only the typical corner runs samples |
+| The transient mismatch bench read 0.21% at -40 C and 0.64% at 125 C, where the DC sweep read 0.15% and 0.14% | Each step was read 1.45 ns after its edge, and every cell's switching residue differs with its own mismatch | Back to the DC sweep |
+| The cell current was 7.4% above IREF at ff_cold after the supply ramp | The NMOS mirror's input diode sat at 0.41 V and its copy at VBP (0.78 V); the 4/4 um devices have little output resistance there | Self-cascode NMOS mirror (a 24/4 um device above each 4/4 um one), 1.8% at ff_cold |
 
 ## 2 Filter and constant-gm core
 
@@ -24,6 +26,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 | HD3 read -34 dBc at tt | ngspice's fft after linearize | The bench sums a Fourier series over exactly four periods (-48.7 dBc) |
 | The core start-up stayed on at ss_cold, 40% extra core current | Sense device too weak | Sense device 6/2 um, pull-up 0.15/20 um |
 | Pair flicker noise dominated (57.7 nV/rtHz at tt) | Short pair devices | Pairs 1 um long (47.9 nV/rtHz at tt, filter alone) |
+| The fixed x sinks were in triode at 125 C (-51 mV of margin at ff, -33 mV at tt, -13 mV at ss) | Their saturation voltage never falls below about 0.145 V at 125 C, and node x sat at 0.14 to 0.16 V | VCMX raised to 0.236 V and the sink current density halved (same 2 um length, twice the fingers) |
+| 1 um sinks of the same area left x 33 to 41 mV below VCMX when hot and Q at 0.64 | Early voltage of about 1 V at low VGS | 2 um sinks kept, fingers doubled |
+| With VCMX raised alone, x sat 22 to 28 mV below it at ff, 125 C | Once saturated, the fixed sinks pulled more than the tails less the loop share | Tail replica MN3 at 20 fingers, so the fixed sinks carry exactly 2/3 (Gm2 to Gm4) and 3/4 (Gm1) of the tail |
+| The Gm1 pair kept only 12 to 15 mV of margin once x rose | The margin is the pair's VGS less its saturation voltage | Pair 2.5 um long, degeneration shortened to keep the DC gain |
 
 ## 3 Logic and co-simulation
 
