@@ -118,6 +118,11 @@ clp outp 0 10p
 cln outn 0 10p
 
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+
+* The design operating point failed every stepping method at ss_cold without
+* the bias nodesets; the larger limits are kept as a second guard.
+.options itl1=500 itl2=300
 
 .control
 set num_threads=1
