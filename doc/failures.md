@@ -49,3 +49,5 @@ Each entry is a failure met while the design was built, with its cause and the f
 | A 0.2 us slice of the whole macro took 6.2 minutes at tt (330 time points a clock) | reltol of 1e-4, tmax of 0.1 ns and the default XSPICE truncation | The step bench runs with reltol 1e-3, tmax 1 ns and xtrtol 7 (0.1 us in 40 s) |
 | The trim deck lost the returned code after `reset` | `reset` makes a new plot current | The code is printed before `alterparam` and `reset` |
 | `{expressions}` in `tran` inside `.control` | ngspice does not evaluate braces there | Numbers or `$&vectors` in control lines |
+| The start-up bench printed no ratio at ss_cold after the self-cascode mirror went in | The design operating point failed gmin and source stepping | Nodesets on VBP, VBC and IREF, with larger iteration limits kept as a second guard |
+| The whole-macro step read a 5% small step at tt | The reset code (16) for the first clocks moved the output 7 mV before the step | The step is taken from the settled quarter-scale level of the trimmed block |
