@@ -166,6 +166,8 @@ xdac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm
 + clk dacp dacn vbp vbc vdda 0 dt_dac
 xbias iref vbp vbc vcmx vcmo vdda 0 dt_bias
 xcore gm_vbp gm_vbn vdda 0 dt_gmcore
+.nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
 xfilter dacp dacn outp outn vcmx vcmo trim0 trim1 trim2 trim3 gm_vbp gm_vbn
 + vdda 0 dt_biquad
 vtr0 tr0_src 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}

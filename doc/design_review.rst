@@ -48,7 +48,8 @@ The findings of the first review are listed in the following table.
      - blocks CI
      - Captures from a block bench with the clock held. One whole-macro run
        per corner, started by ``.ic`` at the quarter-scale level of that
-       capture. The record was measured on a 0.1 us slice first.
+       capture. A 0.2 us slice was timed first (6.2 minutes), then a 0.1 us slice
+       with looser tolerances (40 s).
      - bench run times in the README
    * - 5
      - The trim range was off centre and the filter tails followed the cell

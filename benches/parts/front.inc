@@ -12,6 +12,11 @@ vsrc  iref_src 0 0
 xbias iref vbp vbc vcmx vcmo vdda 0 dt_bias
 xcore gm_vbp gm_vbn vdda 0 dt_gmcore
 
+* Without these the operating point failed gmin and source stepping at ss,
+* -40 C and fell back to a transient start.
+.nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+
 * static thermometer code, clock low so that every latch is transparent
 vclk clk 0 0
 vd0  d0_src 0 {dac_code > 0 ? vdd : 0}

@@ -50,4 +50,5 @@ Each entry is a failure met while the design was built, with its cause and the f
 | The trim deck lost the returned code after `reset` | `reset` makes a new plot current | The code is printed before `alterparam` and `reset` |
 | `{expressions}` in `tran` inside `.control` | ngspice does not evaluate braces there | Numbers or `$&vectors` in control lines |
 | The start-up bench printed no ratio at ss_cold after the self-cascode mirror went in | The design operating point failed gmin and source stepping | Nodesets on VBP, VBC and IREF, with larger iteration limits kept as a second guard |
+| The operating points of the trim, headroom and cm_loop benches failed gmin and source stepping at ss, -40 C and fell back to a transient start | No starting point for the bias loops | Nodesets on the bias nodes in every bench that solves the bias |
 | The whole-macro step read a 5% small step at tt | The reset code (16) for the first clocks moved the output 7 mV before the step | The step is taken from the settled quarter-scale level of the trimmed block |
