@@ -38,11 +38,13 @@ xu28 D28 CLK DACP DACN VBP VBC VDDA VSSA dt_unit
 xu29 D29 CLK DACP DACN VBP VBC VDDA VSSA dt_unit
 xu30 D30 CLK DACP DACN VBP VBC VDDA VSSA dt_unit
 
-* loads, 1 kOhm each: 20 mV differential per code
+* loads, 1 kOhm each: 20 mV differential per code; 2 um wide so that the
+* two sides match to a fraction of a percent
 xrloadp DACP VSSA VSSA rppd w=2e-6 l=7.7e-6 b=0 m=1
 xrloadn DACN VSSA VSSA rppd w=2e-6 l=7.7e-6 b=0 m=1
 
-* wiring across the array
+* wiring across the array, estimated at about 0.2 fF/um of Metal2 along a
+* 300 um row; the bias lines run once across it
 xwclk  CLK  VSSA cparasitic c=60f
 xwdacp DACP VSSA cparasitic c=80f
 xwdacn DACN VSSA cparasitic c=80f

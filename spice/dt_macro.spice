@@ -9,6 +9,7 @@
 
 * clock tree ------------------------------------------------------------------
 * One kit buffer drives the latch row and the logic, so both see one edge.
+* buf_8 because the row clock load is about 31 latches and 150 fF of wire.
 xclkbuf clk_int CLK VDDD VSSD sg13g2_buf_8
 xwclkin CLK     VSSD cparasitic c=20f
 xwclk   clk_int VSSD cparasitic c=150f
@@ -21,7 +22,7 @@ xlogic clk_int RST_N
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
 + VDDD VSSD dt_logic
 
-* thermometer lines along the cell row
+* thermometer lines along the cell row, about 120 um each at 0.2 fF/um
 xwt0  therm0  VSSD cparasitic c=25f
 xwt1  therm1  VSSD cparasitic c=25f
 xwt2  therm2  VSSD cparasitic c=25f

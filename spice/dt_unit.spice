@@ -7,7 +7,7 @@ xlatch  D CLK q qb VDDA VSSA                    dt_latch
 xdriver q qb swp swn VDDA VSSA                  dt_driver
 xsource VBP VBC swp swn OUTP OUTN VDDA          dt_source
 
-* local wiring, latch to driver to switch gates
+* local wiring, latch to driver to switch gates, a few um each
 xwq   q   VSSA cparasitic c=1f
 xwqb  qb  VSSA cparasitic c=1f
 xwswp swp VSSA cparasitic c=2f
