@@ -25,6 +25,11 @@ F0_SPAN          = 20.0     # fit range either side of the seed
 FIT_EVALUATIONS  = 400
 SEED_ZETAS       = (0.5, 0.707, 1.0)
 
+# The cutoff limit is 5%; 1% of it is kept for the error of the designed
+# ratio (14 + code) / 20, so a part whose best code still predicts within 4%
+# is accepted, end codes included.
+ACCEPTED_ERROR   = 0.04
+
 
 class TrimError(ValueError):
     pass
@@ -222,17 +227,22 @@ def choose_from(entries):
     if len(set(names)) != len(names):
         raise TrimError(f"capture names repeat: {', '.join(names)}")
 
-    # Range of each capture
-    # The worst-case optimum lies between the codes that the captures want on
-    # their own, so checking each capture covers it too.
+    # Reach of each capture
+    # A capture whose best code, 0 or 15 included, misses the accepted error
+    # cannot be trimmed. Inside the range the best code is never more than
+    # half a step (3.6%) off, so only captures beyond the ends can fail here.
+    codes = np.array(CODES)
     per_unit = np.array([cutoff / (FIXED_UNITS + code) for _, _, code, cutoff in entries])
-    for (_, path, _, cutoff), wanted in zip(entries, TARGET_HZ / per_unit - FIXED_UNITS):
-        if not CODES[0] - 0.5 <= wanted <= CODES[-1] + 0.5:
-            raise TrimError(f"{path}: wanted code {wanted:.2f} is more than half a step outside "
-                            f"{CODES[0]}..{CODES[-1]} (cutoff {cutoff / 1e6:.4f} MHz)")
+    for (_, path, _, cutoff), unit in zip(entries, per_unit):
+        wanted = TARGET_HZ / unit - FIXED_UNITS
+        errors = unit * (FIXED_UNITS + codes) / TARGET_HZ - 1
+        best = int(np.argmin(np.abs(errors)))
+        if abs(errors[best]) > ACCEPTED_ERROR:
+            raise TrimError(f"{path}: wanted code {wanted:.2f} is out of reach, the nearest code {codes[best]} "
+                            f"predicts {errors[best]:+.1%} (accepted {ACCEPTED_ERROR:.0%}, "
+                            f"cutoff {cutoff / 1e6:.4f} MHz)")
 
     # Least worst-case error
-    codes = np.array(CODES)
     predicted = per_unit[None, :] * (FIXED_UNITS + codes[:, None])
     worst_error = np.abs(predicted / TARGET_HZ - 1).max(axis=1)
     code = int(codes[np.argmin(worst_error)])

@@ -135,21 +135,48 @@ def test_worst_case_beats_each_neighbour():
 # Out of range
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, wanted", [("beyond_high", "16.0"), ("beyond_low", "-1.5")])
-def test_code_out_of_range_is_an_error(name, wanted):
-    with pytest.raises(TrimError, match=rf"{name}\.csv: wanted code {re.escape(wanted)}\d* is more than half a step"):
+# name, wanted code, nearest code, predicted error at that code (whole percent)
+UNREACHABLE = [
+    ("beyond_high_reject", "16.3", 15, "-4."),
+    ("beyond_low_reject",  "-0.6", 0,  "+4."),
+    ("beyond_low",         "-1.5", 0,  "+12."),
+]
+
+
+@pytest.mark.parametrize("name, wanted, nearest, error", UNREACHABLE, ids=[row[0] for row in UNREACHABLE])
+def test_code_out_of_reach_is_an_error(name, wanted, nearest, error):
+    message = (rf"{name}\.csv: wanted code {re.escape(wanted)}\d* is out of reach, "
+               rf"the nearest code {nearest} predicts {re.escape(error)}\d%")
+    with pytest.raises(TrimError, match=message):
         choose_code([case(name)])
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["given", "reversed"])
-def test_one_capture_out_of_range_stops_the_choice(order):
+def test_one_capture_out_of_reach_stops_the_choice(order):
     paths = [case("plain_q0707"), case("beyond_low")][::order]
-    with pytest.raises(TrimError, match=r"beyond_low\.csv: wanted code -1\.5\d* is more than half a step"):
+    with pytest.raises(TrimError, match=r"beyond_low\.csv: wanted code -1\.5\d* is out of reach"):
         choose_code(paths)
 
 
-def test_code_within_half_a_step_takes_the_end_code():
-    assert choose_code([case("edge_high")]).code == 15
+# name, end code, predicted cutoff MHz
+END_CODES = [
+    ("edge_high",         15, 0.986),
+    ("beyond_high",       15, 0.964),
+    ("beyond_low_accept", 0,  1.0385),
+]
+
+
+@pytest.mark.parametrize("name, code, predicted_mhz", END_CODES, ids=[row[0] for row in END_CODES])
+def test_end_code_within_the_accepted_error(name, code, predicted_mhz):
+    choice = choose_code([case(name)])
+    assert choice.code == code
+    assert choice.predicted_cutoff_hz == pytest.approx(predicted_mhz * MHZ, rel=0.002)
+
+
+def test_accepted_error_sits_between_the_cases():
+    assert trim.ACCEPTED_ERROR == 0.04
+    accepted = [abs(choose_code([case(name)]).predicted_cutoff_hz / MHZ - 1) for name, _, _ in END_CODES]
+    assert max(accepted) < trim.ACCEPTED_ERROR < 0.045
 
 
 # ----------------------------------------------------------------------------
@@ -298,7 +325,7 @@ def test_command_line_prints_the_choice():
     assert len(lines) == 7
 
 
-@pytest.mark.parametrize("name, reason", [("truncated", "truncated"), ("beyond_low", "half a step")])
+@pytest.mark.parametrize("name, reason", [("truncated", "truncated"), ("beyond_low", "out of reach")])
 def test_command_line_fails_with_the_reason(name, reason):
     done = run_trim(case("plain_q0707"), case(name))
     assert done.returncode != 0

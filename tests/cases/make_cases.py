@@ -65,6 +65,9 @@ STEPS = (
     Step("edge_high",            code=6, cutoff_hz=0.680e6, seed=401, delay_s=PIPELINE_S, ripple=True),
     Step("beyond_high",          code=6, cutoff_hz=0.665e6, seed=402, delay_s=PIPELINE_S, ripple=True),
     Step("beyond_low",           code=6, cutoff_hz=1.600e6, seed=403, delay_s=PIPELINE_S, ripple=True),
+    Step("beyond_high_reject",   code=6, cutoff_hz=0.658e6, seed=404, delay_s=PIPELINE_S, ripple=True),
+    Step("beyond_low_accept",    code=6, cutoff_hz=1.4835e6, seed=405, delay_s=PIPELINE_S, ripple=True),
+    Step("beyond_low_reject",    code=6, cutoff_hz=1.493e6, seed=406, delay_s=PIPELINE_S, ripple=True),
     Step("unsettled",            code=6, cutoff_hz=0.800e6, seed=501, delay_s=PIPELINE_S, ripple=True, samples=700),
 )
 
