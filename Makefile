@@ -7,9 +7,9 @@ CELLS    := dt_latch dt_driver dt_source dt_bias dt_gm dt_gm1 dt_cmamp dt_gmcore
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim signoff test step crossings clean
+.PHONY: all netlists cosim layout signoff test step crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # xschem netlists ------------------------------------------------------------
 # xschem exits 1 without a netlist where HOME has no .xschem, so make it first.
@@ -26,6 +26,20 @@ netlists: $(NETLISTS)
 
 cosim:
 	bash scripts/build_cosim.sh
+
+# drawn array ----------------------------------------------------------------
+# Magic exits 0 after a Tcl error in batch, so the GDS is checked afresh.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/dt_array.gds
+
+build/layout/dt_array.gds: layout/dt_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/dt_array.tcl > dt_array.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/dt_array.log; exit 1; }
 
 # sign-off and tests ---------------------------------------------------------
 

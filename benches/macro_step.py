@@ -3,6 +3,7 @@
 # macro_step.py        Block capture, trim, then the whole-macro step
 # ============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -10,17 +11,47 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
-LEVELS = ("quarter_outp", "quarter_outn", "quarter_xp", "quarter_xn")
+LEVELS = re.compile(r"^block level at code (\d+): outp (\S+) outn (\S+) xp (\S+) xn (\S+)\s*$")
+INNER_ERROR = re.compile(r"^\s*Error\b|\bfailed!")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
 
-# Nodes of the macro that take the quarter-scale levels of the capture
-MACRO_NODES = {
-    "quarter_outp": "outp",
-    "quarter_outn": "outn",
-    "quarter_xp":   "xdut.xfilter.xb.xp",
-    "quarter_xn":   "xdut.xfilter.xb.xn",
-}
+# Nodes of the macro that start at the block's levels at code 9
+MACRO_NODES = {"outp": "outp", "outn": "outn", "xp": "xdut.xfilter.xb.xp", "xn": "xdut.xfilter.xb.xn"}
+
+# Once the DAC holds the drawn array, the array comes only from the sign-off
+# netlist, and its schematic files are never inlined.
+DAC = ROOT / "spice/dt_dac.spice"
+ARRAY_USE = re.compile(r"^\s*x\S*\s.*\sdt_array\s*$", re.I | re.M)
+ARRAY_FILES = ("spice/dt_array.spice", "spice/dt_unit.spice")
+
+# Clock-to-output of sg13g2_dfrbpq_1 (ps), mean of rise and fall at the first
+# entry of the kit's Liberty tables (18.6 ps clock edge, 1 fF), the shortest
+# and so the hold-pessimistic value. ss at -40 C has no Liberty of its own:
+# slow_1p08V_125C stands in, because the kit's SPICE netlist of the flip-flop
+# gives 239 ps at ss, 1.08 V and -40 C against 232 ps at 125 C (148 ps at tt).
+CLOCK_TO_OUTPUT_PS = {"typ_1p20V_25C": 155, "fast_1p32V_m40C": 106, "slow_1p08V_125C": 242}
+INPUT_BRIDGE_PS     = 10    # dt_logic_in rise and fall delay
+OUTPUT_HALF_EDGE_PS = 25    # half of the 50 ps output bridge edge
+LOGIC_DELAY = re.compile(r"(\.model\s+dt_logic_rtl\s+d_cosim\b.*\bdelay\s*=\s*)(\S+)", re.I)
+
+TCLK_S = 8.138e-9
+
+# Latch timing and contents
+LINES          = 31
+SKIPPED_CLOCKS = 3          # after reset release, while the pipeline fills
+MIN_CLOCKS     = 100
+MIN_CHANGES    = 50         # code changes that the latch check must see
+SAMPLE_GUARD_S = 100e-12    # before each clock edge
+UNRESOLVED     = 0.25       # of the supply either side of mid rail
+
+
+class BenchError(Exception):
+    pass
 
 
 def fail(message):
@@ -28,21 +59,79 @@ def fail(message):
     sys.exit(1)
 
 
-def expand(lines):
+# ----------------------------------------------------------------------------
+# Checks on what the decks and the procedure return
+# ----------------------------------------------------------------------------
+
+def trim_code(value):
+    """The returned trim code, refused unless it is an integer from 0 to 15."""
+    if value is None or not math.isfinite(value) or value != int(value) or not 0 <= value <= 15:
+        raise BenchError(f"the trim procedure returned code {value}, not an integer from 0 to 15")
+    return int(value)
+
+
+def inner_errors(log):
+    """Lines of an ngspice log that report an error or a failed measure."""
+    return [line.strip() for line in log.splitlines() if INNER_ERROR.search(line)]
+
+
+def liberty_corner(process):
+    if process == "ff":
+        return "fast_1p32V_m40C"
+    if process == "ss":
+        return "slow_1p08V_125C"
+    return "typ_1p20V_25C"
+
+
+def logic_delay_ps(process):
+    return CLOCK_TO_OUTPUT_PS[liberty_corner(process)] - INPUT_BRIDGE_PS - OUTPUT_HALF_EDGE_PS
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def array_drawn():
+    return bool(ARRAY_USE.search(re.sub(r"\n\s*\+", " ", DAC.read_text())))
+
+
+def netlist_cells(path):
+    return {match[1].lower() for line in Path(path).read_text(errors="replace").splitlines()
+            if (match := SUBCKT.match(line))}
+
+
+def expand(lines, skipped=()):
     """Project includes inlined, with $ROOT set, as sign-off does for plain decks."""
     result = []
     for line in lines:
         line = line.replace("$ROOT", str(ROOT))
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
-            result += expand(Path(words[1]).read_text().splitlines())
+            if Path(words[1]).resolve() in skipped:
+                continue
+            result += expand(Path(words[1]).read_text().splitlines(), skipped)
         else:
             result.append(line)
     return result
 
 
-def deck_body(path):
-    """A bench deck without the lines that the sign-off header supplies."""
+def without_cells(lines, cells):
+    """Lines less the definitions of the given subcircuits, whose sign-off netlist is simulated."""
+    result, inside = [], None
+    for line in lines:
+        match = SUBCKT.match(line)
+        if inside is None and match and match[1].lower() in cells:
+            inside = match[1]
+        elif inside is not None:
+            if ENDS.match(line):
+                inside = None
+        else:
+            result.append(line)
+    return result
+
+
+def deck_body(path, cells, skipped):
+    """A bench deck without the lines that the sign-off header and netlist supply."""
     lines = []
     for line in path.read_text().splitlines()[1:]:
         lowered = line.strip().lower()
@@ -51,7 +140,7 @@ def deck_body(path):
         if lowered.startswith(".include sg13g2_stdcell"):
             continue
         lines.append(line)
-    return expand(lines)
+    return without_cells(expand(lines, skipped), cells)
 
 
 def run(name, lines, folder):
@@ -65,47 +154,175 @@ def run(name, lines, folder):
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
-        fail(f"ngspice failed on {deck} (exit {result.returncode})")
-    figures = {}
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode})")
+    # ngspice exits 0 after an error inside a control block.
+    errors = inner_errors(log)
+    if errors:
+        raise BenchError(f"{deck}: {len(errors)} errors or failed measures, first '{errors[0]}'")
+    figures, levels = {}, {}
     for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
+        if match := FIGURE.match(line):
             figures[match[1]] = float(match[2])
-    return figures
+        elif match := LEVELS.match(line):
+            levels[int(match[1])] = dict(zip(("outp", "outn", "xp", "xn"), map(float, match.groups()[1:])))
+    return figures, levels
 
+
+# ----------------------------------------------------------------------------
+# Latch timing and contents
+# ----------------------------------------------------------------------------
+# The latches are read from the run's waveforms rather than by a co-simulated
+# checker: an Icarus checker in d_cosim reported time reversals at ff_cold,
+# where ngspice steps back across its clock edges.
+
+def read_timing(path):
+    """Time, clock, the 31 thermometer lines and the 31 latch outputs of the run."""
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != 2 + 2 * LINES:
+        raise BenchError(f"{path}: {table.shape[1]} columns, not time, clock, {LINES} lines and {LINES} latches")
+    return table[:, 0], table[:, 1], table[:, 2:2 + LINES], table[:, 2 + LINES:]
+
+
+def crossings(time, values, level, rising=None):
+    """Times at which values cross level, by linear interpolation."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_edges(time, clock, supply, release_s, tclk_s):
+    """Rising edges after reset, each with the falling edge that follows it."""
+    rising = crossings(time, clock, supply / 2, rising=True)
+    falling = crossings(time, clock, supply / 2, rising=False)
+    rising = rising[rising > release_s + SKIPPED_CLOCKS * tclk_s]
+    following = np.searchsorted(falling, rising)
+    keep = following < len(falling)
+    rising, falling = rising[keep], falling[following[keep]]
+    keep = falling - rising < tclk_s
+    if keep.sum() < MIN_CLOCKS:
+        raise BenchError(f"{keep.sum()} clock edges after reset, too few (at least {MIN_CLOCKS})")
+    return rising[keep], falling[keep]
+
+
+def hold_margin_ps(time, clock, lines, supply, release_s, tclk_s):
+    """Worst time from a rising clock edge at the latches to a data edge at their inputs."""
+    edges, _ = clock_edges(time, clock, supply, release_s, tclk_s)
+    worst, count = math.inf, 0
+    for line in lines.T:
+        data = crossings(time, line, supply / 2)
+        data = data[(data > edges[0] - tclk_s / 2) & (data < edges[-1] + tclk_s / 2)]
+        if len(data) == 0:
+            continue
+        after = np.clip(np.searchsorted(edges, data), 0, len(edges) - 1)
+        before = np.clip(after - 1, 0, len(edges) - 1)
+        nearest = np.where(np.abs(edges[after] - data) < np.abs(data - edges[before]), edges[after], edges[before])
+        worst = min(worst, float(np.min(data - nearest)))
+        count += len(data)
+    if count < MIN_CLOCKS:
+        raise BenchError(f"{count} data edges on the thermometer lines, too few to judge hold")
+    return worst * 1e12, count
+
+
+def levels_at(time, signals, moments, supply):
+    """Logic levels of each signal at each moment, and where a level is unresolved."""
+    values = np.column_stack([np.interp(moments, time, signal) for signal in signals.T])
+    return values > supply / 2, np.abs(values / supply - 0.5) < UNRESOLVED
+
+
+def latch_check(time, clock, lines, latches, supply, release_s, tclk_s):
+    """Clocks on which a latch output differs from the code it must hold, and the code changes seen.
+
+    Just before a rising edge the latches are transparent and must show the
+    lines. Just before the following falling edge they are closed and must
+    still show that code, though the lines have moved on, so a latch that
+    passes data while CLK is high fails wherever the code changed.
+    """
+    rising, falling = clock_edges(time, clock, supply, release_s, tclk_s)
+    held, held_unknown = levels_at(time, lines, rising - SAMPLE_GUARD_S, supply)
+    open_latch, open_unknown = levels_at(time, latches, rising - SAMPLE_GUARD_S, supply)
+    closed_latch, closed_unknown = levels_at(time, latches, falling - SAMPLE_GUARD_S, supply)
+    moved, _ = levels_at(time, lines, falling - SAMPLE_GUARD_S, supply)
+
+    wrong = ((open_latch != held) | (closed_latch != held) | held_unknown | open_unknown | closed_unknown).any(axis=1)
+    changes = int((moved != held).any(axis=1).sum())
+    return int(wrong.sum()), changes
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    process = os.environ.get("SIGNOFF_PROCESS", corner.split("_")[0])
+    supply = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
+
+    cells = netlist_cells(netlist)
+    skipped = set()
+    if array_drawn():
+        if "dt_array" not in cells:
+            raise BenchError(f"{netlist} holds no .subckt dt_array: name dt_array in the bench's cell list")
+        skipped = {(ROOT / name).resolve() for name in ARRAY_FILES}
 
     # block capture and trim at this corner
-    capture = run("capture", deck_body(ROOT / "benches/trim.sp"), work / "capture")
-    missing = [key for key in ("trim_code",) + LEVELS if key not in capture]
-    if missing:
-        fail(f"the block capture printed no {', '.join(missing)}")
-    code = int(round(capture["trim_code"]))
+    capture, levels = run("capture", deck_body(ROOT / "benches/trim.sp", cells, skipped), work / "capture")
+    code = trim_code(capture.get("trim_code"))
+    if sorted(levels) != [9, 22]:
+        raise BenchError(f"the block capture gave levels at codes {sorted(levels)}, not at 9 and 22")
+    low = levels[9]["outp"] - levels[9]["outn"]
+    high = levels[22]["outp"] - levels[22]["outn"]
 
-    # whole macro at the returned code, filter nodes started at the quarter level
-    quarter = capture["quarter_outp"] - capture["quarter_outn"]
-    lines = []
-    for line in deck_body(ROOT / "benches/macro_step.sp"):
-        if line.strip().lower().startswith(".param trim_code"):
-            line = f".param trim_code = {code}"
-        if line.strip().startswith("meas tran level_before"):
-            line = f"let level_before = {quarter:.6g}"
+    # whole macro at the returned code, filter nodes started at the code-9 level
+    delay = logic_delay_ps(process)
+    lines, replaced = [], set()
+    for line in deck_body(ROOT / "benches/macro_step.sp", cells, skipped):
+        stripped = line.strip().lower()
+        if stripped.startswith(".param trim_code"):
+            line, _ = f".param trim_code = {code}", replaced.add("trim_code")
+        elif stripped.startswith("let block_low ="):
+            line, _ = f"let block_low = {low:.6g}", replaced.add("block_low")
+        elif stripped.startswith("let block_high ="):
+            line, _ = f"let block_high = {high:.6g}", replaced.add("block_high")
+        elif LOGIC_DELAY.search(line):
+            line, _ = LOGIC_DELAY.sub(lambda match: f"{match[1]}{delay}p", line), replaced.add("delay")
         lines.append(line)
-    if not any(line.startswith("let level_before") for line in lines):
-        fail("the macro deck has no level_before measure to replace")
-    lines.insert(0, ".ic " + " ".join(f"v({MACRO_NODES[key]})={capture[key]:.6g}" for key in LEVELS))
-    step = run("macro", lines, work / "macro")
+    missing = {"trim_code", "block_low", "block_high", "delay"} - replaced
+    if missing:
+        raise BenchError(f"the macro deck has no {', '.join(sorted(missing))} to set")
+    lines.insert(0, ".ic " + " ".join(f"v({node})={levels[9][key]:.6g}" for key, node in MACRO_NODES.items()))
+    step, _ = run("macro", lines, work / "macro")
 
-    print(f"macro_trim_code = {code}")
-    for key in ("settle_us", "step_v", "latch_mismatches"):
+    figures = {"macro_trim_code": code}
+    for key in ("settle_us", "step_v", "final_error_pct", "start_error_pct"):
         if key not in step:
-            fail(f"the macro run printed no {key}")
-        print(f"{key} = {step[key]:.6g}")
+            raise BenchError(f"the macro run printed no {key}")
+        figures[key] = step[key]
+
+    # latches, read from the run's waveforms
+    release = 3 * TCLK_S
+    time, clock, lines, latches = read_timing(work / "macro" / "latch_timing.txt")
+    mismatches, changes = latch_check(time, clock, lines, latches, supply, release, TCLK_S)
+    if changes < MIN_CHANGES:
+        raise BenchError(f"the thermometer code changed on {changes} clocks, too few to judge the latches")
+    margin, count = hold_margin_ps(time, clock, lines, supply, release, TCLK_S)
+    figures["latch_mismatches"] = mismatches
+    figures["hold_margin_ps"] = margin
+    print(f"register delay {delay} ps ({liberty_corner(process)}), latches checked over {changes} code changes, "
+          f"hold margin over {count} data edges")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except BenchError as error:
+        fail(error)

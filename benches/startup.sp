@@ -1,4 +1,4 @@
-* startup.sp   bias currents and output common mode after a 10 us supply ramp
+* startup.sp   bias currents, start-up branch and output common mode after a 10 us supply ramp
 
 * ============================================================================
 * Models and parameters
@@ -13,15 +13,15 @@
 .param vdd=1.2
 .param trim_code=6
 .param dac_code=16
-.include $ROOT/spice/dt_unit.spice
+.param t_ramp=10u
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
 
 * ============================================================================
 * Supplies and reference, ramped over 10 us
 * ============================================================================
-vdda  vdda 0 dc {vdd} pwl(0 0 10u {vdd})
-iref  iref_src iref dc 10u pwl(0 0 10u 10u)
+vdda  vdda 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+iref  iref_src iref dc 10u pwl(0 0 {t_ramp} 10u)
 riref iref_src 0 10meg
 vsrc  iref_src 0 0
 
@@ -32,80 +32,7 @@ vscore vdda vdd_core 0
 vsdac  vdda vdd_dac 0
 xbias iref vbp vbc vcmx vcmo vdda 0 dt_bias
 xcore gm_vbp gm_vbn vdd_core 0 dt_gmcore
-vclk clk 0 0
-vd0  d0_src 0 dc {dac_code > 0 ? vdd : 0} pwl(0 0 10u {dac_code > 0 ? vdd : 0})
-rd0  d0_src d0 1k
-vd1  d1_src 0 dc {dac_code > 1 ? vdd : 0} pwl(0 0 10u {dac_code > 1 ? vdd : 0})
-rd1  d1_src d1 1k
-vd2  d2_src 0 dc {dac_code > 2 ? vdd : 0} pwl(0 0 10u {dac_code > 2 ? vdd : 0})
-rd2  d2_src d2 1k
-vd3  d3_src 0 dc {dac_code > 3 ? vdd : 0} pwl(0 0 10u {dac_code > 3 ? vdd : 0})
-rd3  d3_src d3 1k
-vd4  d4_src 0 dc {dac_code > 4 ? vdd : 0} pwl(0 0 10u {dac_code > 4 ? vdd : 0})
-rd4  d4_src d4 1k
-vd5  d5_src 0 dc {dac_code > 5 ? vdd : 0} pwl(0 0 10u {dac_code > 5 ? vdd : 0})
-rd5  d5_src d5 1k
-vd6  d6_src 0 dc {dac_code > 6 ? vdd : 0} pwl(0 0 10u {dac_code > 6 ? vdd : 0})
-rd6  d6_src d6 1k
-vd7  d7_src 0 dc {dac_code > 7 ? vdd : 0} pwl(0 0 10u {dac_code > 7 ? vdd : 0})
-rd7  d7_src d7 1k
-vd8  d8_src 0 dc {dac_code > 8 ? vdd : 0} pwl(0 0 10u {dac_code > 8 ? vdd : 0})
-rd8  d8_src d8 1k
-vd9  d9_src 0 dc {dac_code > 9 ? vdd : 0} pwl(0 0 10u {dac_code > 9 ? vdd : 0})
-rd9  d9_src d9 1k
-vd10 d10_src 0 dc {dac_code > 10 ? vdd : 0} pwl(0 0 10u {dac_code > 10 ? vdd : 0})
-rd10 d10_src d10 1k
-vd11 d11_src 0 dc {dac_code > 11 ? vdd : 0} pwl(0 0 10u {dac_code > 11 ? vdd : 0})
-rd11 d11_src d11 1k
-vd12 d12_src 0 dc {dac_code > 12 ? vdd : 0} pwl(0 0 10u {dac_code > 12 ? vdd : 0})
-rd12 d12_src d12 1k
-vd13 d13_src 0 dc {dac_code > 13 ? vdd : 0} pwl(0 0 10u {dac_code > 13 ? vdd : 0})
-rd13 d13_src d13 1k
-vd14 d14_src 0 dc {dac_code > 14 ? vdd : 0} pwl(0 0 10u {dac_code > 14 ? vdd : 0})
-rd14 d14_src d14 1k
-vd15 d15_src 0 dc {dac_code > 15 ? vdd : 0} pwl(0 0 10u {dac_code > 15 ? vdd : 0})
-rd15 d15_src d15 1k
-vd16 d16_src 0 dc {dac_code > 16 ? vdd : 0} pwl(0 0 10u {dac_code > 16 ? vdd : 0})
-rd16 d16_src d16 1k
-vd17 d17_src 0 dc {dac_code > 17 ? vdd : 0} pwl(0 0 10u {dac_code > 17 ? vdd : 0})
-rd17 d17_src d17 1k
-vd18 d18_src 0 dc {dac_code > 18 ? vdd : 0} pwl(0 0 10u {dac_code > 18 ? vdd : 0})
-rd18 d18_src d18 1k
-vd19 d19_src 0 dc {dac_code > 19 ? vdd : 0} pwl(0 0 10u {dac_code > 19 ? vdd : 0})
-rd19 d19_src d19 1k
-vd20 d20_src 0 dc {dac_code > 20 ? vdd : 0} pwl(0 0 10u {dac_code > 20 ? vdd : 0})
-rd20 d20_src d20 1k
-vd21 d21_src 0 dc {dac_code > 21 ? vdd : 0} pwl(0 0 10u {dac_code > 21 ? vdd : 0})
-rd21 d21_src d21 1k
-vd22 d22_src 0 dc {dac_code > 22 ? vdd : 0} pwl(0 0 10u {dac_code > 22 ? vdd : 0})
-rd22 d22_src d22 1k
-vd23 d23_src 0 dc {dac_code > 23 ? vdd : 0} pwl(0 0 10u {dac_code > 23 ? vdd : 0})
-rd23 d23_src d23 1k
-vd24 d24_src 0 dc {dac_code > 24 ? vdd : 0} pwl(0 0 10u {dac_code > 24 ? vdd : 0})
-rd24 d24_src d24 1k
-vd25 d25_src 0 dc {dac_code > 25 ? vdd : 0} pwl(0 0 10u {dac_code > 25 ? vdd : 0})
-rd25 d25_src d25 1k
-vd26 d26_src 0 dc {dac_code > 26 ? vdd : 0} pwl(0 0 10u {dac_code > 26 ? vdd : 0})
-rd26 d26_src d26 1k
-vd27 d27_src 0 dc {dac_code > 27 ? vdd : 0} pwl(0 0 10u {dac_code > 27 ? vdd : 0})
-rd27 d27_src d27 1k
-vd28 d28_src 0 dc {dac_code > 28 ? vdd : 0} pwl(0 0 10u {dac_code > 28 ? vdd : 0})
-rd28 d28_src d28 1k
-vd29 d29_src 0 dc {dac_code > 29 ? vdd : 0} pwl(0 0 10u {dac_code > 29 ? vdd : 0})
-rd29 d29_src d29 1k
-vd30 d30_src 0 dc {dac_code > 30 ? vdd : 0} pwl(0 0 10u {dac_code > 30 ? vdd : 0})
-rd30 d30_src d30 1k
-xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
-+ clk dacp dacn vbp vbc vdd_dac 0 dt_dac
-vtr0 tr0_src 0 dc {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))} pwl(0 0 10u {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))})
-rtr0 tr0_src trim0 1k
-vtr1 tr1_src 0 dc {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))} pwl(0 0 10u {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))})
-rtr1 tr1_src trim1 1k
-vtr2 tr2_src 0 dc {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))} pwl(0 0 10u {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))})
-rtr2 tr2_src trim2 1k
-vtr3 tr3_src 0 dc {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))} pwl(0 0 10u {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))})
-rtr3 tr3_src trim3 1k
+.include $ROOT/benches/parts/ramped_code.inc
 
 * ============================================================================
 * Filter and board
@@ -127,29 +54,44 @@ cln outn 0 10p
 .control
 set num_threads=1
 
-* design currents
+* ---- design currents ----------------------------------------------------
 op
 let core_design = i(vscore)
 
-* ramp from zero
+* ---- ramp from zero -----------------------------------------------------
+* The start-up of dt_gmcore is the sense pair MS2/MS1, which draws a small
+* constant current by design, and the injector MS3, which must have let go
+* 10 us after the ramp. The injector current is judged against the core's.
+save i(vscore) i(vsdac) v(outp) v(outn) v(vcmo)
+save @n.xcore.xms3.nsg13_lv_nmos[ids] @n.xcore.xms1.nsg13_lv_nmos[ids]
 tran 20n 20u uic
 let core_end = -1
 let dac_end = -1
 let cm_end = -1
-meas tran core_end find i(vscore) at=20u
-meas tran dac_end find i(vsdac) at=20u
-meas tran cm_end find v(outp) at=20u
-meas tran cmn_end find v(outn) at=20u
-meas tran cmref find v(vcmo) at=20u
+let cmn_end = -1
+let cmref = -1
+let inject_end = -1
+let sense_end = -1
+meas tran core_end find i(vscore) at=20u > /dev/null
+meas tran dac_end find i(vsdac) at=20u > /dev/null
+meas tran cm_end find v(outp) at=20u > /dev/null
+meas tran cmn_end find v(outn) at=20u > /dev/null
+meas tran cmref find v(vcmo) at=20u > /dev/null
+meas tran inject_end find @n.xcore.xms3.nsg13_lv_nmos[ids] at=20u > /dev/null
+meas tran sense_end find @n.xcore.xms1.nsg13_lv_nmos[ids] at=20u > /dev/null
 let core_design = op1.core_design
 let dac_design = 31*10u
-if (core_design > 0) & (core_end > 0) & (dac_end > 0)
+if (core_design > 0) & (core_end > 0) & (dac_end > 0) & (cmref > 0)
   let core_ratio = core_end/core_design
   let dac_ratio = dac_end/dac_design
   let cm_error = 1000*((cm_end + cmn_end)/2 - cmref)
+  let leak = 100*abs(inject_end)/core_end
+  let sense_pct = 100*abs(sense_end)/core_end
+  echo "start-up sense branch at $&sense_pct % of the core current"
   echo "bias_ratio = $&dac_ratio"
   echo "bias_ratio = $&core_ratio"
   echo "cm_error_mv = $&cm_error"
+  echo "startup_leak_pct = $&leak"
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* unit.sp   one DAC cell: switch crossing and common node
+* unit.sp   one DAC cell: switch crossing, common node and saturation margins
 
 * ============================================================================
 * Models and parameters
@@ -35,7 +35,7 @@ xwdat dat 0 cparasitic c=20f
 * ============================================================================
 * Cell under test, loaded by 30 idle cells and the rppd loads
 * ============================================================================
-xcell dat clk dacp dacn vbp vbc vdda 0 dt_unit
+xcell dat clk dacp dacn vbp vbc vdda 0 dt_unit_wired
 iidle vdda dacn 150u
 xrp dacp 0 0 rppd w=2e-6 l=7.7e-6 b=0 m=1
 xrn dacn 0 0 rppd w=2e-6 l=7.7e-6 b=0 m=1
@@ -44,16 +44,40 @@ xwn dacn 0 cparasitic c=80f
 
 .control
 set num_threads=1
+
+* ---- probes into the cell -----------------------------------------------
+* Every probe into the cell is named from this one prefix.
+set cell = xcell
+save all
+save @n.{$cell}.xsource.xm1.nsg13_lv_pmos[vds] @n.{$cell}.xsource.xm1.nsg13_lv_pmos[vdss]
+save @n.{$cell}.xsource.xm2.nsg13_lv_pmos[vds] @n.{$cell}.xsource.xm2.nsg13_lv_pmos[vdss]
 tran 5p 97.66n
 
+* ---- crossing and common node -------------------------------------------
+* The first two clocks are left out while the bias settles.
+let vc1 = -1
+let vc2 = -1
+let vc3 = -1
+let vc4 = -1
+let vcom = -1
+meas tran vc1 find v({$cell}.swp) when v({$cell}.swp)=v({$cell}.swn) cross=1 from=16.28n > /dev/null
+meas tran vc2 find v({$cell}.swp) when v({$cell}.swp)=v({$cell}.swn) cross=2 from=16.28n > /dev/null
+meas tran vc3 find v({$cell}.swp) when v({$cell}.swp)=v({$cell}.swn) cross=3 from=16.28n > /dev/null
+meas tran vc4 find v({$cell}.swp) when v({$cell}.swp)=v({$cell}.swn) cross=4 from=16.28n > /dev/null
+meas tran vcom max v({$cell}.xsource.common) from=16.28n > /dev/null
 
+* ---- saturation margins -------------------------------------------------
+* abs(vds) - abs(vdsat) of the cell source and of its cascode, at the worst
+* point of the run, switching edges included.
+let source_margin = abs(@n.{$cell}.xsource.xm1.nsg13_lv_pmos[vds]) - abs(@n.{$cell}.xsource.xm1.nsg13_lv_pmos[vdss])
+let cascode_margin = abs(@n.{$cell}.xsource.xm2.nsg13_lv_pmos[vds]) - abs(@n.{$cell}.xsource.xm2.nsg13_lv_pmos[vdss])
+let source_low = -1
+let cascode_low = -1
+meas tran source_low min source_margin from=16.28n > /dev/null
+meas tran cascode_low min cascode_margin from=16.28n > /dev/null
 
-meas tran vc1 find v(xcell.swp) when v(xcell.swp)=v(xcell.swn) cross=1 from=16.28n
-meas tran vc2 find v(xcell.swp) when v(xcell.swp)=v(xcell.swn) cross=2 from=16.28n
-meas tran vc3 find v(xcell.swp) when v(xcell.swp)=v(xcell.swn) cross=3 from=16.28n
-meas tran vc4 find v(xcell.swp) when v(xcell.swp)=v(xcell.swn) cross=4 from=16.28n
-meas tran vcom max v(xcell.xsource.common) from=16.28n
-if (vc1 > -1) & (vc2 > -1) & (vc3 > -1) & (vc4 > -1)
+* A cell that never switched has no crossing and prints nothing.
+if (vc1 > -1) & (vc2 > -1) & (vc3 > -1) & (vc4 > -1) & (vcom > 0)
   let worst = vc1
   if vc2 > worst
     let worst = vc2
@@ -64,8 +88,12 @@ if (vc1 > -1) & (vc2 > -1) & (vc3 > -1) & (vc4 > -1)
   if vc4 > worst
     let worst = vc4
   end
+  let source_mv = 1000*source_low
+  let cascode_mv = 1000*cascode_low
   echo "cross_v = $&worst"
   echo "common_v = $&vcom"
+  echo "source_margin_mv = $&source_mv"
+  echo "cascode_margin_mv = $&cascode_mv"
 end
 .endc
 .end

@@ -7,7 +7,6 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.08
-.include $ROOT/spice/dt_unit.spice
 .include $ROOT/spice/dt_dac.spice
 
 * ============================================================================

@@ -34,22 +34,25 @@ def read_wrdata(path):
     return table[:, 0], table[:, 1], table[:, 2]
 
 
-def write_code_raw(path, code):
-    """One-point ngspice raw file holding the vector 'code', for the deck to load."""
+def write_code_raw(path, code, predicted_hz):
+    """One-point ngspice raw file holding the vectors 'code' and 'predicted_hz', for the deck to load."""
     text = ("Title: trim code\nDate: -\nPlotname: trim\nFlags: real\n"
-            "No. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tcode\tvoltage\n"
-            f"Values:\n 0\t{int(code)}\n")
+            "No. Variables: 2\nNo. Points: 1\nVariables:\n"
+            "\t0\tcode\tvoltage\n\t1\tpredicted_hz\tvoltage\n"
+            f"Values:\n 0\t{int(code)}\n\t{predicted_hz:.9e}\n")
     Path(path).write_text(text, encoding="ascii")
 
 
 def run(wrdata, code, capture, raw):
+    # A raw file left from an earlier run must not pass for this one's result.
+    Path(raw).unlink(missing_ok=True)
     time, outp, outn = read_wrdata(wrdata)
     write_capture(capture, code, time, outp, outn, SAMPLE_RATE_HZ,
                   extra_header=[f"source = ngspice transient {Path(wrdata).name}"])
     record = read_capture(capture)
     fit = fit_record(record)
     choice = choose_from([(record.name, record.path, record.code, fit.cutoff_hz)])
-    write_code_raw(raw, choice.code)
+    write_code_raw(raw, choice.code, choice.predicted_cutoff_hz)
     return fit, choice
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# build_cosim.sh       Compile the RTL and checker for ngspice d_cosim
+# build_cosim.sh       Compile the RTL for ngspice d_cosim
 # ============================================================================
 set -euo pipefail
 
@@ -13,7 +13,7 @@ die() {
     exit 1
 }
 
-for tool in verilator iverilog ngspice; do
+for tool in verilator ngspice; do
     command -v "$tool" >/dev/null || die "$tool not found on PATH"
 done
 [[ -f $vlnggen ]] || die "vlnggen not found at $vlnggen"
@@ -24,7 +24,7 @@ rtl=(
     "$root/rtl/dt_modulator.sv"
     "$root/rtl/dt_thermometer.sv"
 )
-for source in "${rtl[@]}" "$root/benches/dt_latch_check.sv"; do
+for source in "${rtl[@]}"; do
     [[ -f $source ]] || die "missing $source"
 done
 
@@ -57,12 +57,4 @@ grep -qx 'VL_DATA(,dout,30,0)' "$out/verilator/_obj_dir/outputs.h" \
     || die "unexpected output ports in $out/verilator/_obj_dir/outputs.h"
 mv "$out/verilator/.so" "$out/dt_logic_cosim.so"
 
-# ----------------------------------------------------------------------------
-# Latch checker, Icarus through ivlng
-# ----------------------------------------------------------------------------
-
-iverilog -g2012 -Wall -o "$out/dt_latch_check.vvp" \
-    "$root/benches/dt_latch_check.sv" \
-    || die "iverilog failed on dt_latch_check.sv"
-
-echo "build_cosim: wrote $out/dt_logic_cosim.so and $out/dt_latch_check.vvp"
+echo "build_cosim: wrote $out/dt_logic_cosim.so"

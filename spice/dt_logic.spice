@@ -51,12 +51,12 @@ Alogic [
 + therm1_d therm0_d
 + ] dt_logic_rtl
 
-* The input bridge and this delay add up to about the clock-to-output time
-* of sg13g2_dfrbpq_1 at tt (165 ps). Any other d_cosim instance in the same
-* deck must take a different irreversible value, because ngspice 45 crashes
-* on a duplicate. The card stays on one line, because ngspice keeps the case
-* of a path only on a line that names d_cosim.
-.model dt_logic_rtl d_cosim simulation="$ROOT/build/cosim/dt_logic_cosim.so" delay=150p irreversible=1
+* The input bridge (10 ps), this delay and half the output edge (25 ps) add
+* up to the clock-to-output time of sg13g2_dfrbpq_1 in the typical Liberty
+* (155 ps). The whole-macro step bench sets the value of its own corner. The
+* card stays on one line, because ngspice keeps the case of a path only on a
+* line that names d_cosim.
+.model dt_logic_rtl d_cosim simulation="$ROOT/build/cosim/dt_logic_cosim.so" delay=120p irreversible=1
 
 * ----------------------------------------------------------------------------
 * Output bridges

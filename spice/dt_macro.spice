@@ -9,10 +9,12 @@
 
 * clock tree ------------------------------------------------------------------
 * One kit buffer drives the latch row and the logic, so both see one edge.
-* buf_8 because the row clock load is about 31 latches and 150 fF of wire.
+* buf_8 because the row clock load is about 31 latches and 160 fF of wire,
+* which the extracted array carries. The wire here runs from the buffer to
+* the array's clock port and the logic, about 150 um at 0.2 fF/um.
 xclkbuf clk_int CLK VDDD VSSD sg13g2_buf_8
 xwclkin CLK     VSSD cparasitic c=20f
-xwclk   clk_int VSSD cparasitic c=150f
+xwclk   clk_int VSSD cparasitic c=30f
 
 * modulator and thermometer decoder -----------------------------------------
 xlogic clk_int RST_N

@@ -46,8 +46,8 @@ def test_known_cutoff_gives_code(tmp_path, cutoff_mhz, code):
     fit, choice = spicetrim.run(tmp_path / "wave.txt", 6, tmp_path / "capture.csv", tmp_path / "code.raw")
     assert fit.cutoff_hz == pytest.approx(cutoff_mhz * 1e6, rel=0.005)
     assert choice.code == code
-    raw = (tmp_path / "code.raw").read_text().splitlines()
-    assert raw[-1].split() == ["0", str(code)]
+    raw = (tmp_path / "code.raw").read_text()
+    assert raw.split("Values:")[1].split()[:2] == ["0", str(code)]
 
 
 def test_missing_waveform_fails(tmp_path):
@@ -68,3 +68,40 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time v(outp)\n 0 0.27\n 1e-9 0.27\n 2e-9 0.27\n")
     with pytest.raises(CaptureError, match="three columns"):
         spicetrim.run(path, 6, tmp_path / "c.csv", tmp_path / "c.raw")
+
+
+def test_raw_holds_code_and_prediction(tmp_path):
+    time = simulator_grid()
+    differential = second_order_step(time, 0.80e6, 42e-9, -0.068, 0.068)
+    write_wrdata(tmp_path / "wave.txt", time, 0.27 + differential / 2, 0.27 - differential / 2)
+    fit, choice = spicetrim.run(tmp_path / "wave.txt", 6, tmp_path / "capture.csv", tmp_path / "code.raw")
+    raw = (tmp_path / "code.raw").read_text()
+    assert "No. Variables: 2" in raw
+    values = raw.split("Values:")[1].split()
+    assert values[0] == "0" and int(values[1]) == choice.code
+    assert float(values[2]) == pytest.approx(choice.predicted_cutoff_hz, rel=1e-6)
+
+
+@pytest.mark.parametrize("cutoff_mhz", [0.40, 2.5])
+def test_rejected_capture_writes_no_code(tmp_path, capsys, cutoff_mhz):
+    # far outside the trim range, which the procedure must refuse
+    time = simulator_grid()
+    differential = second_order_step(time, cutoff_mhz * 1e6, 42e-9, -0.068, 0.068)
+    write_wrdata(tmp_path / "wave.txt", time, 0.27 + differential / 2, 0.27 - differential / 2)
+    raw = tmp_path / "code.raw"
+    raw.write_text("left from an earlier run\n")
+    status = spicetrim.main([str(tmp_path / "wave.txt"), "--code", "6",
+                             "--capture", str(tmp_path / "capture.csv"), "--raw", str(raw)])
+    assert status != 0
+    assert not raw.exists()
+    assert "error:" in capsys.readouterr().err
+
+
+def test_dead_output_writes_no_code(tmp_path):
+    time = simulator_grid()
+    flat = np.full_like(time, 0.27)
+    write_wrdata(tmp_path / "wave.txt", time, flat, flat)
+    status = spicetrim.main([str(tmp_path / "wave.txt"), "--code", "6",
+                             "--capture", str(tmp_path / "capture.csv"), "--raw", str(tmp_path / "code.raw")])
+    assert status != 0
+    assert not (tmp_path / "code.raw").exists()

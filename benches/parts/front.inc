@@ -86,11 +86,4 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + clk dacp dacn vbp vbc vdda 0 dt_dac
 
 * static trim code
-vtr0 tr0_src 0 {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))}
-rtr0 tr0_src trim0 1k
-vtr1 tr1_src 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-rtr1 tr1_src trim1 1k
-vtr2 tr2_src 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-rtr2 tr2_src trim2 1k
-vtr3 tr3_src 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-rtr3 tr3_src trim3 1k
+.include $ROOT/benches/parts/trim_code.inc
