@@ -14,6 +14,7 @@
 .param trim_code=0
 .param dac_code=16
 .include $ROOT/spice/dt_unit.spice
+.include $ROOT/spice/dt_array.spice
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
 .include $ROOT/benches/parts/front.inc
@@ -34,149 +35,54 @@ ipx 0 cmxamp dc 0 ac 0
 vpo cmosink cmoamp dc 0 ac 0
 ipo 0 cmoamp dc 0 ac 0
 
+* Node x and both amplifier outputs near their levels. Without these the
+* operating point failed gmin and source stepping at ss, -40 C and fell
+* back to a transient start.
+.nodeset v(xf.xp)=0.3 v(xf.xn)=0.3 v(xf.xref)=0.3
+.nodeset v(cmxamp)=0.3 v(cmxsink)=0.3 v(cmoamp)=0.3 v(cmosink)=0.3
+
 .control
 set num_threads=1
-* ---- trim code 0 ----
-op
-let ex = 1000*((v(xf.xp) + v(xf.xn))/2 - v(vcmx))
-let eo = 1000*((v(outp) + v(outn))/2 - v(vcmo))
-echo "cm_error_mv = $&ex"
-echo "cm_error_mv = $&eo"
-alter vpx acmag=1
-ac dec 40 10k 1g
-alter vpx acmag=0
-alter ipx acmag=1
-ac dec 40 10k 1g
-alter ipx acmag=0
-let tv = -ac1.v(cmxamp)/ac1.v(cmxsink)
-let iy = -ac2.i(vpx)
-let ti = (1 - iy)/iy
-let tl = (tv*ti - 1)/(2 + tv + ti)
-let tlm = abs(tl)
-let tlp = 180/pi*cph(tl)
-let fx0 = -1
-let px0 = 0
-meas ac fx0 when tlm=1 fall=1
-meas ac px0 find tlp when tlm=1 fall=1
-if fx0 > 0
-  let pmx0 = 180 + px0
-  echo "pm_deg = $&pmx0"
-end
-alter vpo acmag=1
-ac dec 40 10k 1g
-alter vpo acmag=0
-alter ipo acmag=1
-ac dec 40 10k 1g
-alter ipo acmag=0
-let tv = -ac3.v(cmoamp)/ac3.v(cmosink)
-let iy = -ac4.i(vpo)
-let ti = (1 - iy)/iy
-let tl = (tv*ti - 1)/(2 + tv + ti)
-let tlm = abs(tl)
-let tlp = 180/pi*cph(tl)
-let fo0 = -1
-let po0 = 0
-meas ac fo0 when tlm=1 fall=1
-meas ac po0 find tlp when tlm=1 fall=1
-if fo0 > 0
-  let pmo0 = 180 + po0
-  echo "pm_deg = $&pmo0"
-end
-* ---- trim code 6 ----
-alterparam trim_code = 6
-reset
-op
-let ex = 1000*((v(xf.xp) + v(xf.xn))/2 - v(vcmx))
-let eo = 1000*((v(outp) + v(outn))/2 - v(vcmo))
-echo "cm_error_mv = $&ex"
-echo "cm_error_mv = $&eo"
-alter vpx acmag=1
-ac dec 40 10k 1g
-alter vpx acmag=0
-alter ipx acmag=1
-ac dec 40 10k 1g
-alter ipx acmag=0
-let tv = -ac5.v(cmxamp)/ac5.v(cmxsink)
-let iy = -ac6.i(vpx)
-let ti = (1 - iy)/iy
-let tl = (tv*ti - 1)/(2 + tv + ti)
-let tlm = abs(tl)
-let tlp = 180/pi*cph(tl)
-let fx6 = -1
-let px6 = 0
-meas ac fx6 when tlm=1 fall=1
-meas ac px6 find tlp when tlm=1 fall=1
-if fx6 > 0
-  let pmx6 = 180 + px6
-  echo "pm_deg = $&pmx6"
-end
-alter vpo acmag=1
-ac dec 40 10k 1g
-alter vpo acmag=0
-alter ipo acmag=1
-ac dec 40 10k 1g
-alter ipo acmag=0
-let tv = -ac7.v(cmoamp)/ac7.v(cmosink)
-let iy = -ac8.i(vpo)
-let ti = (1 - iy)/iy
-let tl = (tv*ti - 1)/(2 + tv + ti)
-let tlm = abs(tl)
-let tlp = 180/pi*cph(tl)
-let fo6 = -1
-let po6 = 0
-meas ac fo6 when tlm=1 fall=1
-meas ac po6 find tlp when tlm=1 fall=1
-if fo6 > 0
-  let pmo6 = 180 + po6
-  echo "pm_deg = $&pmo6"
-end
-* ---- trim code 15 ----
-alterparam trim_code = 15
-reset
-op
-let ex = 1000*((v(xf.xp) + v(xf.xn))/2 - v(vcmx))
-let eo = 1000*((v(outp) + v(outn))/2 - v(vcmo))
-echo "cm_error_mv = $&ex"
-echo "cm_error_mv = $&eo"
-alter vpx acmag=1
-ac dec 40 10k 1g
-alter vpx acmag=0
-alter ipx acmag=1
-ac dec 40 10k 1g
-alter ipx acmag=0
-let tv = -ac9.v(cmxamp)/ac9.v(cmxsink)
-let iy = -ac10.i(vpx)
-let ti = (1 - iy)/iy
-let tl = (tv*ti - 1)/(2 + tv + ti)
-let tlm = abs(tl)
-let tlp = 180/pi*cph(tl)
-let fx15 = -1
-let px15 = 0
-meas ac fx15 when tlm=1 fall=1
-meas ac px15 find tlp when tlm=1 fall=1
-if fx15 > 0
-  let pmx15 = 180 + px15
-  echo "pm_deg = $&pmx15"
-end
-alter vpo acmag=1
-ac dec 40 10k 1g
-alter vpo acmag=0
-alter ipo acmag=1
-ac dec 40 10k 1g
-alter ipo acmag=0
-let tv = -ac11.v(cmoamp)/ac11.v(cmosink)
-let iy = -ac12.i(vpo)
-let ti = (1 - iy)/iy
-let tl = (tv*ti - 1)/(2 + tv + ti)
-let tlm = abs(tl)
-let tlp = 180/pi*cph(tl)
-let fo15 = -1
-let po15 = 0
-meas ac fo15 when tlm=1 fall=1
-meas ac po15 find tlp when tlm=1 fall=1
-if fo15 > 0
-  let pmo15 = 180 + po15
-  echo "pm_deg = $&pmo15"
+
+foreach code 0 6 15
+  alterparam trim_code = $code
+  reset
+  op
+  * node x against its own reference, the output against VCMO
+  let ex = 1000*((v(xf.xp) + v(xf.xn))/2 - v(xf.xref))
+  let eo = 1000*((v(outp) + v(outn))/2 - v(vcmo))
+  echo "cm_error_mv = $&ex"
+  echo "cm_error_mv = $&eo"
+
+  * ---- x loop, then output loop -------------------------------------------
+  foreach loop x o
+    set amp = cm{$loop}amp
+    set sink = cm{$loop}sink
+    alter vp{$loop} acmag=1
+    ac dec 40 10k 1g
+    set voltage_run = $curplot
+    alter vp{$loop} acmag=0
+    alter ip{$loop} acmag=1
+    ac dec 40 10k 1g
+    alter ip{$loop} acmag=0
+    let tv = -{$voltage_run}.v($amp)/{$voltage_run}.v($sink)
+    let iy = -i(vp{$loop})
+    let ti = (1 - iy)/iy
+    let tl = (tv*ti - 1)/(2 + tv + ti)
+    let tlm = abs(tl)
+    let tlp = 180/pi*cph(tl)
+    * a failed measure keeps the value of the previous pass, so reset both
+    let fu = -1
+    let pu = 0
+    meas ac fu when tlm=1 fall=1
+    meas ac pu find tlp when tlm=1 fall=1
+    if fu gt 0
+      let pm = 180 + pu
+      echo "pm_deg = $&pm"
+    else
+      echo "$loop loop at code $code: no unity crossing, no margin printed"
+    end
+  end
 end
 .endc
 .end

@@ -1,18 +1,20 @@
-* headroom.sp   saturation margin of the Gm1 pair and the x sinks at codes 1 and 30
+* headroom.sp   saturation margin of every transconductor device at codes 1 and 30
 
 * ============================================================================
 * Models and parameters
 * ============================================================================
 * Margin is |vds| - |vdss| of the model's own saturation voltage, so a
 * negative figure is a device in triode. The DAC holds code 1 and then code 30,
-* the two ends that the modulator can reach.
+* the two ends that the modulator can reach. Only the segments that the trim
+* code switches on are judged; the others carry no current.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .param trim_code=6
-.param dac_code=1
+.param dac_code=16
 .include $ROOT/spice/dt_unit.spice
+.include $ROOT/spice/dt_array.spice
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
 .include $ROOT/benches/parts/front.inc
@@ -27,89 +29,134 @@ rln outn 0 100k
 clp outp 0 10p
 cln outn 0 10p
 
+* DAC and filter nodes near their levels at ss, -40 C
+.nodeset v(dacp)=0.17 v(dacn)=0.17
+.nodeset v(xf.xb.xp)=0.33 v(xf.xb.xn)=0.33 v(xf.xb.xref)=0.35 v(xf.xb.xdio)=0.32
+.nodeset v(xf.cmx)=0.3 v(xf.cmo)=0.3
+* sources of every segment, switched-off ones included, whose only path
+* to a defined level is leakage at -40 C
+.nodeset v(xf.xb.xg1.sp14)=0.75 v(xf.xb.xg1.sp8)=0.75 v(xf.xb.xg1.sp4)=0.75 v(xf.xb.xg1.sp2)=0.75 v(xf.xb.xg1.sp1)=0.75 v(xf.xb.xg1.sn14)=0.75 v(xf.xb.xg1.sn8)=0.75 v(xf.xb.xg1.sn4)=0.75 v(xf.xb.xg1.sn2)=0.75 v(xf.xb.xg1.sn1)=0.75
+.nodeset v(xf.xb.xg2.sp14)=0.75 v(xf.xb.xg2.sp8)=0.75 v(xf.xb.xg2.sp4)=0.75 v(xf.xb.xg2.sp2)=0.75 v(xf.xb.xg2.sp1)=0.75 v(xf.xb.xg2.sn14)=0.75 v(xf.xb.xg2.sn8)=0.75 v(xf.xb.xg2.sn4)=0.75 v(xf.xb.xg2.sn2)=0.75 v(xf.xb.xg2.sn1)=0.75
+.nodeset v(xf.xb.xg2b.sp14)=0.75 v(xf.xb.xg2b.sp8)=0.75 v(xf.xb.xg2b.sp4)=0.75 v(xf.xb.xg2b.sp2)=0.75 v(xf.xb.xg2b.sp1)=0.75 v(xf.xb.xg2b.sn14)=0.75 v(xf.xb.xg2b.sn8)=0.75 v(xf.xb.xg2b.sn4)=0.75 v(xf.xb.xg2b.sn2)=0.75 v(xf.xb.xg2b.sn1)=0.75
+.nodeset v(xf.xb.xg3.sp14)=0.75 v(xf.xb.xg3.sp8)=0.75 v(xf.xb.xg3.sp4)=0.75 v(xf.xb.xg3.sp2)=0.75 v(xf.xb.xg3.sp1)=0.75 v(xf.xb.xg3.sn14)=0.75 v(xf.xb.xg3.sn8)=0.75 v(xf.xb.xg3.sn4)=0.75 v(xf.xb.xg3.sn2)=0.75 v(xf.xb.xg3.sn1)=0.75
+.nodeset v(xf.xb.xg4.sp14)=0.75 v(xf.xb.xg4.sp8)=0.75 v(xf.xb.xg4.sp4)=0.75 v(xf.xb.xg4.sp2)=0.75 v(xf.xb.xg4.sp1)=0.75 v(xf.xb.xg4.sn14)=0.75 v(xf.xb.xg4.sn8)=0.75 v(xf.xb.xg4.sn4)=0.75 v(xf.xb.xg4.sn2)=0.75 v(xf.xb.xg4.sn1)=0.75
+.nodeset v(xf.xb.xax.tail)=0.75 v(xf.xb.xax.dump)=0.3 v(xf.xb.xao.tail)=0.65 v(xf.xb.xao.dump)=0.3
+
 .control
 set num_threads=1
+
+* ---- device groups ----------------------------------------------------------
+* One entry per transconductor cell and device kind, with its model and the
+* figure that it counts in: 0 tails, 1 Gm1 pair (gates on the DAC), 2 fixed
+* sinks on node x (Gm1 to Gm3), 3 loop sinks, 4 pairs of Gm2 to Gm4, 5 fixed
+* sinks on the output (Gm4).
+set stages = ( xg1  xg1  xg1  xg1  xg2  xg2  xg2  xg2  xg2b xg2b xg2b xg2b )
+set kinds  = ( mt   mp   mf   ml   mt   mp   mf   ml   mt   mp   mf   ml   )
+set models = ( pmos pmos nmos nmos pmos pmos nmos nmos pmos pmos nmos nmos )
+set groups = ( 0    1    2    3    0    4    2    3    0    4    2    3    )
+set stages = ( $stages xg3  xg3  xg3  xg3  xg4  xg4  xg4  xg4 )
+set kinds  = ( $kinds  mt   mp   mf   ml   mt   mp   mf   ml  )
+set models = ( $models pmos pmos nmos nmos pmos pmos nmos nmos )
+set groups = ( $groups 0    4    2    3    0    4    5    3   )
+
+* Results live in a plot of their own, because every op makes a new one.
+setplot new
+set results = $curplot
+let worst = vector(6)*0 + 10
+let least = 10
+set lowest = none
+set high_end = 0
+set low_end = 0
+
+* ---- both ends of the DAC range ---------------------------------------------
+* The lines are stepped by alter from the operating point at mid code, because
+* a fresh operating point at code 30 failed gmin and source stepping at ss,
+* -40 C and fell back to a transient start.
 op
-let pair0 = 1
-let sink0 = 1
-let margin = abs(@n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[vds]) - abs(@n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[vdss])
-if margin < pair0
-  let pair0 = margin
+let supply = v(vdda)
+set supply = "$&supply"
+setplot $results
+foreach code 30 1
+  let line = 0
+  repeat 31
+    if line lt $code
+      alter vd$&line dc = $supply
+    else
+      alter vd$&line dc = 0
+    end
+    let line = line + 1
+  end
+  op
+  let vd = v(outp) - v(outn)
+  let trim = vector(4)
+  let trim[0] = v(trim0) gt 0.5*v(vdda)
+  let trim[1] = v(trim1) gt 0.5*v(vdda)
+  let trim[2] = v(trim2) gt 0.5*v(vdda)
+  let trim[3] = v(trim3) gt 0.5*v(vdda)
+  if $code eq 30
+    set high_end = "$&vd"
+  else
+    set low_end = "$&vd"
+  end
+  set operating_point = $curplot
+  setplot $results
+
+  let entry = 0
+  repeat 20
+    let entry = entry + 1
+    set stage = $stages[$&entry]
+    set kind = $kinds[$&entry]
+    set model = $models[$&entry]
+    let group = $groups[$&entry]
+    * segment 14 always conducts; 8, 4, 2 and 1 follow TRIM[3:0]
+    let bit = 4
+    foreach seg 14 8 4 2 1
+      let on = 1
+      if bit lt 4
+        let on = {$operating_point}.trim[bit]
+      end
+      let bit = bit - 1
+      if on gt 0
+        foreach side p n
+          set device = xf.xb.{$stage}.x{$kind}{$side}{$seg}
+          let margin = abs(@n.{$device}.nsg13_lv_{$model}[vds]) - abs(@n.{$device}.nsg13_lv_{$model}[vdss])
+          if margin lt worst[group]
+            let worst[group] = margin
+          end
+          if margin lt least
+            let least = margin
+            set lowest = "$device at code $code"
+          end
+        end
+      end
+    end
+  end
 end
-let margin = abs(@n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[vds]) - abs(@n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[vdss])
-if margin < pair0
-  let pair0 = margin
+
+* ---- alive guard -------------------------------------------------------------
+* The output must move by about 29 codes x 20 mV x the DC gain (0.43 at tt,
+* 0.25 V) between the two ends; only then are the margins printed.
+setplot $results
+let span = $high_end - $low_end
+echo "output span from code 1 to code 30: $&span V"
+if (span gt 0.14) & (span lt 0.45)
+  let margin_mv = 1000*worst
+  let pair_mv = margin_mv[1]
+  let sink_mv = margin_mv[2]
+  let gm_pair_mv = margin_mv[4]
+  let tail_mv = margin_mv[0]
+  let out_sink_mv = margin_mv[5]
+  let loop_mv = margin_mv[3]
+  echo "pair_margin_mv = $&pair_mv"
+  echo "sink_margin_mv = $&sink_mv"
+  echo "gm_pair_margin_mv = $&gm_pair_mv"
+  echo "gm_tail_margin_mv = $&tail_mv"
+  echo "out_sink_margin_mv = $&out_sink_mv"
+  echo "loop_sink_margin_mv = $&loop_mv"
+  let least_mv = 1000*least
+  echo "least margin of any device: $lowest, $&least_mv mV"
+else
+  echo "the filter output does not follow the DAC code; no margin is printed"
 end
-let margin = abs(@n.xf.xb.xg1.xmfp14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg1.xmfp14.nsg13_lv_nmos[vdss])
-if margin < sink0
-  let sink0 = margin
-end
-let margin = abs(@n.xf.xb.xg1.xmfn14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg1.xmfn14.nsg13_lv_nmos[vdss])
-if margin < sink0
-  let sink0 = margin
-end
-let margin = abs(@n.xf.xb.xg2.xmfp14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg2.xmfp14.nsg13_lv_nmos[vdss])
-if margin < sink0
-  let sink0 = margin
-end
-let margin = abs(@n.xf.xb.xg2.xmfn14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg2.xmfn14.nsg13_lv_nmos[vdss])
-if margin < sink0
-  let sink0 = margin
-end
-let margin = abs(@n.xf.xb.xg3.xmfp14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg3.xmfp14.nsg13_lv_nmos[vdss])
-if margin < sink0
-  let sink0 = margin
-end
-let margin = abs(@n.xf.xb.xg3.xmfn14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg3.xmfn14.nsg13_lv_nmos[vdss])
-if margin < sink0
-  let sink0 = margin
-end
-alterparam dac_code = 30
-reset
-op
-let pair1 = 1
-let sink1 = 1
-let margin = abs(@n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[vds]) - abs(@n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[vdss])
-if margin < pair1
-  let pair1 = margin
-end
-let margin = abs(@n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[vds]) - abs(@n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[vdss])
-if margin < pair1
-  let pair1 = margin
-end
-let margin = abs(@n.xf.xb.xg1.xmfp14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg1.xmfp14.nsg13_lv_nmos[vdss])
-if margin < sink1
-  let sink1 = margin
-end
-let margin = abs(@n.xf.xb.xg1.xmfn14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg1.xmfn14.nsg13_lv_nmos[vdss])
-if margin < sink1
-  let sink1 = margin
-end
-let margin = abs(@n.xf.xb.xg2.xmfp14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg2.xmfp14.nsg13_lv_nmos[vdss])
-if margin < sink1
-  let sink1 = margin
-end
-let margin = abs(@n.xf.xb.xg2.xmfn14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg2.xmfn14.nsg13_lv_nmos[vdss])
-if margin < sink1
-  let sink1 = margin
-end
-let margin = abs(@n.xf.xb.xg3.xmfp14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg3.xmfp14.nsg13_lv_nmos[vdss])
-if margin < sink1
-  let sink1 = margin
-end
-let margin = abs(@n.xf.xb.xg3.xmfn14.nsg13_lv_nmos[vds]) - abs(@n.xf.xb.xg3.xmfn14.nsg13_lv_nmos[vdss])
-if margin < sink1
-  let sink1 = margin
-end
-let pair_mv = 1000*op1.pair0
-let sink_mv = 1000*op1.sink0
-if pair1 < op1.pair0
-  let pair_mv = 1000*pair1
-end
-if sink1 < op1.sink0
-  let sink_mv = 1000*sink1
-end
-echo "pair_margin_mv = $&pair_mv"
-echo "sink_margin_mv = $&sink_mv"
 .endc
 .end

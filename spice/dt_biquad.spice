@@ -14,14 +14,28 @@ XB INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN CMX CMX CMO CMO VDDA VSSA
 + CMXAMP CMX CMOAMP CMO VDDA VSSA
 
 * ---- transconductors -------------------------------------------
-XG1 INP  INN  XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
-XG2 OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm
-XG3 XN   XP   XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm
+XG1  INP  INN  XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
+* Gm2 carries the same signal current as Gm1, up to 30 uA at full scale, so
+* it is built from two Gm1 cells rather than one dt_gm, whose tail nearly
+* runs out at ss and -40 C and bends the cutoff with the DAC code.
+XG2  OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
+XG2B OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
+XG3  XN   XP   XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm
 * the output loop drives every Gm4 sink, fixed part included
-XG4 XP   XN   OUTP OUTN T0 T1 T2 T3 VBP CMO CMO VDDA VSSA dt_gm
+XG4  XP   XN   OUTP OUTN T0 T1 T2 T3 VBP CMO CMO VDDA VSSA dt_gm
+
+* ---- x reference -----------------------------------------------
+* Node x is held at the x sinks' own gate voltage plus 45 mV, not at
+* VCMX: VCMX is one unit current in rppd and rises with the resistor
+* corner, while the Gm1 pair's limit (gate at 10 mV plus |Vth|) falls
+* with the threshold, as VBN does. VCMX is left unused.
+XMRP XREF VBP  VDDA VDDA sg13_lv_pmos w=1.4u l=2u ng=1 m=1 ; one tail finger, 1 uA
+XRR  XREF XDIO VSSA rppd w=0.5e-6 l=86.5e-6 m=1 b=0          ; 45 kOhm, 45 mV above VBN at tt
+XMRN XDIO XDIO VSSA VSSA sg13_lv_nmos w=3u l=2u ng=2 m=1     ; sink density, VGS equals VBN
+XCR  XREF VSSA cap_cmim w=20e-6 l=20e-6 m=1                  ; 0.6 pF, filters the reference
 
 * ---- common-mode loops ------------------------------------------
-XAX XP   XN   VCMX CMXAMP VBP VDDA VSSA dt_cmamp
+XAX XP   XN   XREF CMXAMP VBP VDDA VSSA dt_cmamp
 XAO OUTP OUTN VCMO CMOAMP VBP VDDA VSSA dt_cmamp
 
 * ---- C1 on node x -----------------------------------------------
@@ -30,8 +44,8 @@ XC1A XP XN   cap_cmim w=67.4e-6 l=67.4e-6 ; 6.8 pF, 4 units give 27 pF floating
 XC1B XN XP   cap_cmim w=67.4e-6 l=67.4e-6 ; as XC1A
 XC1C XP XN   cap_cmim w=67.4e-6 l=67.4e-6 ; as XC1A
 XC1D XN XP   cap_cmim w=67.4e-6 l=67.4e-6 ; as XC1A
-XCXP XP VSSA cap_cmim w=81.6e-6 l=81.6e-6 ; 10 pF, dominant pole of the x loop
-XCXN XN VSSA cap_cmim w=81.6e-6 l=81.6e-6 ; as XCXP
+XCXP XP VSSA cap_cmim w=94.2e-6 l=94.2e-6 ; 13.3 pF, x loop pole for four sets of loop sinks
+XCXN XN VSSA cap_cmim w=94.2e-6 l=94.2e-6 ; as XCXP
 
 * ---- C2 on the output -------------------------------------------
 XC2A OUTP OUTN cap_cmim w=69.1e-6 l=69.1e-6 ; 7.2 pF, 4 units give 29 pF floating

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------
-dt_gm.sch    segmented transconductor, Gm2 to Gm4
+dt_gm.sch    segmented transconductor, Gm3 and Gm4
 ------------------------------------------------------------------} -400 -1100 0 0 0.4 0.4 {}
 T {Segments: 14 fixed units, then 8, 4, 2, 1 units on T3..T0.
 Each segment switches its tails, fixed sinks and loop sinks together.} -400 -980 0 0 0.3 0.3 {}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------
-dt_gm1.sch   segmented input transconductor, Gm1
+dt_gm1.sch   segmented transconductor, Gm1 and Gm2 halves
 ------------------------------------------------------------------} -400 -1100 0 0 0.4 0.4 {}
 T {Segments: 14 fixed units, then 8, 4, 2, 1 units on T3..T0.
 Each segment switches its tails, fixed sinks and loop sinks together.} -400 -980 0 0 0.3 0.3 {}
@@ -39,7 +39,7 @@ T {split tail, same as MTP14} 430 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=R14 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=14}
 C {devices/lab_pin.sym} 250 -730 0 0 {name=l9 lab=SP14}
 C {devices/lab_pin.sym} 250 -670 0 0 {name=l10 lab=SN14}
-T {126k per unit, gm R about 5, DC gain 0.49} 270 -710 0 0 0.2 0.2 {}
+T {126k per unit, gm R about 5; two copies make Gm2} 270 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MPP14 l=2.5u w=9u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l11 lab=INP}
 C {devices/lab_pin.sym} 120 -630 0 1 {name=l12 lab=SP14}
