@@ -141,3 +141,198 @@ are listed in the following table.
        checker compares all 31 latch outputs with the thermometer code on
        every clock.
      - ``macro_step`` (latch_mismatches) at every corner
+
+3 Review of the first landing
+=============================
+
+The landed macro (leaf netlists, SPICE levels, every bench deck with its
+printed figures at the four corners of a clean-clone CI run, the failure log
+and the trim procedure on synthetic captures) was read as at a design review.
+Most findings are benches that could pass while the circuit is wrong. The
+findings and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The trim bench ignored the exit status of the trim procedure. After a
+       failed procedure the deck went on at the default code 6, and a code
+       of -1 would run the macro at code 15 through the deck's bit
+       arithmetic.
+     - loses robustness
+     - The returned code starts at -1 and is printed as a figure. The cutoff
+       is printed only for an integer code from 0 to 15. The command bench
+       accepts only such a code and stops on any error or failed measure in
+       an inner log.
+     - ``trim`` (trim_code); pytest: a rejected capture writes no code, and
+       the step bench refuses -1, 16 and 6.5
+   * - 15
+     - The start-up row compared the core current with an operating point
+       that holds the same start-up branch, so it read 1.000 at every corner
+       and could not see a start-up left on.
+     - blocks startup
+     - The start-up injector's own current 10 us after the ramp is judged
+       against the core current.
+     - ``startup`` (startup_leak_pct, row startup_release); planted fault
+       with the sense device drawn at a tenth of its width
+   * - 16
+     - The step rows rested on the block capture's static level and on the
+       last 40 ns of a 1.6 us record, so a slow tail or a shifted mean code
+       would pass.
+     - loses truth
+     - Settling is judged against the block's static level at code 22. The
+       macro's own levels before the step and at the end are printed against
+       the block's levels at codes 9 and 22. The array starts at code 9 by
+       ``.ic``, and a short burst of 0x0000 after reset takes back the charge
+       of the reset code, so the window before the step sits at the
+       quarter-scale level without a longer record.
+     - ``macro_step`` (final_error_pct, start_error_pct; rows
+       step_final_level and step_start_level)
+   * - 17
+     - The latch check sampled both sides at the rising edge, where the lines
+       still hold the previous code, so a wire in place of the latch counted
+       0.
+     - blocks the timing check of the extracted array
+     - The latches are read from the run's waveforms just before each rising
+       edge (transparent) and just before the falling edge (closed, still the
+       previous code). The hold margin at the latch inputs is printed. The
+       register delay of the logic is the kit flip-flop's clock-to-output at
+       the corner's Liberty.
+     - ``macro_step`` (latch_mismatches, hold_margin_ps); pytest: a wire and
+       a stuck latch count, a real latch does not
+   * - 18
+     - The switch common-node limit of 0.71 V was the ideal stack, not where
+       the built cascode leaves saturation.
+     - loses margin
+     - The unit bench judges abs(vds) - abs(vdsat) of the cell source and
+       cascode at the worst point of its transient.
+     - ``unit`` (source_margin_mv, cascode_margin_mv)
+   * - 19
+     - The trim procedure refused a capture that wanted a code more than half
+       a step outside 0 to 15, although the end code predicted a cutoff well
+       within the limit.
+     - loses yield
+     - The best code, 0 and 15 included, is accepted while it predicts a
+       cutoff within 4% of 1 MHz. Otherwise the procedure fails and names the
+       wanted code.
+     - pytest: accepted and refused captures beyond both ends
+   * - 20
+     - Noise was read at trim code 6 only. A corner whose cutoff runs high
+       returns a lower code, with less Gm and more noise.
+     - loses truth
+     - vn_nv is printed at codes 0, 6 and 15, each judged.
+     - ``noise`` at every corner
+   * - 21
+     - The noise, power and headroom benches had no alive guard, so a dead
+       filter met their maxima.
+     - loses truth
+     - Each shows first that the filter passes signal at its operating point
+       (gain at 10 kHz, or the output moving with the DAC code), and prints
+       nothing otherwise.
+     - ``noise``, ``power``, ``headroom``
+   * - 22
+     - At ff, 125 C and 1.08 V with high resistors and capacitors the Gm1
+       pair sat 10.6 mV in triode at DAC code 1 or 30, because VCMX rose
+       with the resistor corner while the pair's limit did not.
+     - loses margin at a crossing
+     - Node x is held at the x sinks' own gate voltage plus a fixed offset,
+       which follows the threshold as the pair's limit does.
+     - ``headroom`` at that crossing, in the configuration ``crossing`` that
+       CI runs
+   * - 23
+     - HD3 fell to -35.5 dBc at ss_cold against -49 to -53 dBc elsewhere.
+     - stretch row
+     - The headroom bench covers every device of each transconductor at
+       codes 1 and 30, and the cell's source and cascode are judged in the
+       unit bench. The limiting device is named in the failure log.
+     - ``headroom``; ``filter_hd3``
+
+4 Review of the plan for the drawn array and the model
+======================================================
+
+The plan for the drawn array and the real-number model was read against the
+sign-off command's help, the kit's capacitor corners and standard-cell
+Liberty, and the landed benches. The findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - Capacitors taken from the netlist miss the kit's MIM corners, and the
+       model's equations had no node conductance, so its cutoff would be
+       about 9% off at three corners.
+     - blocks model_cutoff
+     - C and G of nodes x and o from an .ac admittance run at each corner and
+       code, and Gx and Go in the equations.
+     - the model bench (not built yet, listed in signoff/pending)
+   * - 25
+     - A circuit fault that moves model and transistors together fails no
+       model row.
+     - blocks the model-moving fault
+     - A project row on the model's own cutoff at the returned code.
+     - the model bench (not built yet, listed in signoff/pending)
+   * - 26
+     - Benches that probed inside the array would break or silently run the
+       schematic once it is extracted, and the register delay of the logic
+       was the typical value at every corner.
+     - blocks the latch check after extraction
+     - Labels on the latch outputs and common nodes in the layout's top cell.
+       dt_array in the step bench's cell list, which stops if the netlist
+       lacks the extracted array and never inlines its schematic. No deck
+       includes the array's schematic. The cell's headroom is judged in the
+       unit bench. The register delay follows the corner.
+     - ``macro_step`` on the extracted array at every corner; ``unit``
+   * - 27
+     - A failed trim inside a command bench ran on at code 15.
+     - blocks step truth
+     - The command bench accepts only an integer code from 0 to 15 and stops
+       on any error in an inner log.
+     - pytest of the step bench's checks
+   * - 28
+     - The CI budget would not hold once the array is extracted.
+     - loses the CI aim
+     - The configurations run side by side, no record was lengthened, and
+       the planted faults aim at benches of four runs or fewer.
+     - bench minutes and core-minutes in the README
+
+5 From the first landing's CI runs
+==================================
+
+Two more findings came from the sign-off logs of the first landing. They are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Operating points at ss_cold still fell back to a transient start in
+       the trim bench, the block capture of the step bench and cm_loop.
+     - loses truth
+     - RESULT_29
+     - no fallback note in the sign-off log
+   * - 30
+     - The designed trim ratio (14 + code)/20 missed by 2.3 to 3.0% at
+       ss_cold, so the 4% acceptance of case 19 could let a part land 7%
+       low.
+     - blocks trim accuracy
+     - RESULT_30
+     - ``trim`` (ratio_error_pct, row trim_ratio)

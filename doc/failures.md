@@ -11,6 +11,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 | The unit bench read no crossing | The kit buffers were connected input first; the kit's pin order is output, input, supplies | Instances corrected to `X A VDD VSS` |
 | The array's DC sweep took 79 s a sample | Every code step flips a latch, and each point falls back to gmin stepping | A transient version (48 s) was tried and dropped, see the next line; the DC sweep stays, and only the typical corner runs samples |
 | The transient mismatch bench read 0.21% at -40 C and 0.64% at 125 C, where the DC sweep read 0.15% and 0.14% | Each step was read 1.45 ns after its edge, and every cell's switching residue differs with its own mismatch | Back to the DC sweep |
+| The start-up row read exactly 1.000 at every corner | The core current was compared with an operating point that holds the same start-up branch | The start-up injector's own current is judged. With the sense device at a tenth of its width it reads 18.8% at ss_cold, where the old ratio still read 1.000 |
 | The cell current was 7.4% above IREF at ff_cold after the supply ramp | The NMOS mirror's input diode sat at 0.41 V and its copy at VBP (0.78 V); the 4/4 um devices have little output resistance there | Self-cascode NMOS mirror (a 24/4 um device above each 4/4 um one), 1.8% at ff_cold |
 
 ## 2 Filter and constant-gm core
@@ -31,7 +32,23 @@ Each entry is a failure met while the design was built, with its cause and the f
 | With VCMX raised alone, x sat 22 to 28 mV below it at ff, 125 C | Once saturated, the fixed sinks pulled more than the tails less the loop share | Tail replica MN3 at 20 fingers, so the fixed sinks carry exactly 2/3 (Gm2 to Gm4) and 3/4 (Gm1) of the tail |
 | The Gm1 pair kept only 12 to 15 mV of margin once x rose | The margin is the pair's VGS less its saturation voltage | Pair 2.5 um long, degeneration shortened to keep the DC gain |
 
-## 3 Logic and co-simulation
+## 3 Drawn array
+
+| Failure | Cause | Fix |
+|---|---|---|
+| LVS reported ports with no label on a drawn shape | Magic takes a label's layer from paint in the same cell | A small metal patch under each top-cell label |
+| NW.d, NW.e and LU.b at the top dummy row | Its n-tap lay outside the n-well and ran to the row ends | N-wells enlarged |
+| M2.d minimum area on gate tracks | Tracks only 0.05 um long where a column sits beside its pin | Every track at least 0.3 um |
+| M5.c1 at the row VDDA stack | The via4 sat at the end of its Metal5 strap | Strap extended |
+| V1.c and V1.c1 at the cascode gate | The VBC via1 sat on the 0.16 um gate metal | Via moved between two contact columns onto its own pad |
+| M1.b notch at the dummy gate strip | A gap between the strip and its bridges | Strip widened |
+| M3.b beside the bottom dummy row | A switch column ran past a via pad | Those lines take the tracks below the matrix |
+| LVS found four cascode gates off VBC | The VBC line ended short of the moved via | Line extended |
+| 30 fF of coupling between common nodes | Adjacent tracks at minimum pitch over long parallel runs | 0.6 um track pitch, minimum width, tracks pushed to alternating ends (at most 17 fF) |
+| The array's mismatch row was judged "on the schematic" | dt_bias, a listed cell without a layout, sat in the array's configuration | dt_bias is a fixture of the array's testbench |
+| KLU made the array's DC sweep fall back to a transient operating point | Solver choice | Not used |
+
+## 4 Logic and co-simulation
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -42,7 +59,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 | ngspice lowered the case of library paths | `.model` continuation lines and `sim_args` are lower-cased | The d_cosim card stands on one line |
 | The checker read 0 during reset | Reset lasted one clock, so no clock edge had reached the checker | Reset held for three clocks |
 
-## 4 Benches and run time
+## 5 Benches and run time
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -51,4 +68,11 @@ Each entry is a failure met while the design was built, with its cause and the f
 | `{expressions}` in `tran` inside `.control` | ngspice does not evaluate braces there | Numbers or `$&vectors` in control lines |
 | The start-up bench printed no ratio at ss_cold after the self-cascode mirror went in | The design operating point failed gmin and source stepping | Nodesets on VBP, VBC and IREF, with larger iteration limits kept as a second guard |
 | The operating points of the trim, headroom and cm_loop benches failed gmin and source stepping at ss, -40 C and fell back to a transient start | No starting point for the bias loops | Nodesets on the bias nodes in every bench that solves the bias |
+| A failed trim procedure let the trim deck go on at code 6 | The deck never looked at the procedure's result | The code starts at -1, is printed, and must be an integer from 0 to 15 before any cutoff is printed |
+| The step bench's command script passed errors inside an inner ngspice run | ngspice exits 0 after an error in a control block | The script scans each inner log for errors and failed measures |
+| The level before the step sat 4 to 11% of the step away from the block's code-9 level | The reset code (16) and code 0 at the operating point put charge into the filter | The latches start at code 9 by `.ic` with the clock high, and 0x0000 for eight clocks after reset takes back the reset code's charge (0.02 to 0.06% at tt) |
+| A wire in place of the latch passed the latch check | Both sides were sampled at the rising edge, before the lines move | The latches are also sampled just before the falling edge |
+| The Icarus latch checker in d_cosim reported time reversals at ff_cold | ngspice steps back across clock edges, which the Icarus shim cannot follow | The latches are read from the run's waveforms by the command bench |
+| The logic's register delay was the typical value at every corner | d_cosim takes one number | The command bench sets it from the kit flip-flop's Liberty at the corner (slow_1p08V_125C stands in at ss, -40 C, where the kit's flip-flop netlist gives 239 ps against 232 ps at 125 C) |
+| Alive guards written with `let` vectors printed nothing | The next analysis's plot cannot see them | Control variables hold the guard |
 | The whole-macro step read a 5% small step at tt | The reset code (16) for the first clocks moved the output 7 mV before the step | The step is taken from the settled quarter-scale level of the trimmed block |
