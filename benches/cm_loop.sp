@@ -13,8 +13,6 @@
 .param vdd=1.2
 .param trim_code=0
 .param dac_code=16
-.include $ROOT/spice/dt_unit.spice
-.include $ROOT/spice/dt_array.spice
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
 .include $ROOT/benches/parts/front.inc

@@ -13,8 +13,6 @@
 .param vdd=1.2
 .param trim_code=6
 .param dac_code=16
-.include $ROOT/spice/dt_unit.spice
-.include $ROOT/spice/dt_array.spice
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
 .include $ROOT/benches/parts/front.inc
@@ -29,18 +27,10 @@ rln outn 0 100k
 clp outp 0 10p
 cln outn 0 10p
 
-* DAC and filter nodes near their levels at ss, -40 C
-.nodeset v(dacp)=0.17 v(dacn)=0.17
-.nodeset v(xf.xb.xp)=0.33 v(xf.xb.xn)=0.33 v(xf.xb.xref)=0.35 v(xf.xb.xdio)=0.32
-.nodeset v(xf.cmx)=0.3 v(xf.cmo)=0.3
-* sources of every segment, switched-off ones included, whose only path
-* to a defined level is leakage at -40 C
-.nodeset v(xf.xb.xg1.sp14)=0.75 v(xf.xb.xg1.sp8)=0.75 v(xf.xb.xg1.sp4)=0.75 v(xf.xb.xg1.sp2)=0.75 v(xf.xb.xg1.sp1)=0.75 v(xf.xb.xg1.sn14)=0.75 v(xf.xb.xg1.sn8)=0.75 v(xf.xb.xg1.sn4)=0.75 v(xf.xb.xg1.sn2)=0.75 v(xf.xb.xg1.sn1)=0.75
-.nodeset v(xf.xb.xg2.sp14)=0.75 v(xf.xb.xg2.sp8)=0.75 v(xf.xb.xg2.sp4)=0.75 v(xf.xb.xg2.sp2)=0.75 v(xf.xb.xg2.sp1)=0.75 v(xf.xb.xg2.sn14)=0.75 v(xf.xb.xg2.sn8)=0.75 v(xf.xb.xg2.sn4)=0.75 v(xf.xb.xg2.sn2)=0.75 v(xf.xb.xg2.sn1)=0.75
-.nodeset v(xf.xb.xg2b.sp14)=0.75 v(xf.xb.xg2b.sp8)=0.75 v(xf.xb.xg2b.sp4)=0.75 v(xf.xb.xg2b.sp2)=0.75 v(xf.xb.xg2b.sp1)=0.75 v(xf.xb.xg2b.sn14)=0.75 v(xf.xb.xg2b.sn8)=0.75 v(xf.xb.xg2b.sn4)=0.75 v(xf.xb.xg2b.sn2)=0.75 v(xf.xb.xg2b.sn1)=0.75
-.nodeset v(xf.xb.xg3.sp14)=0.75 v(xf.xb.xg3.sp8)=0.75 v(xf.xb.xg3.sp4)=0.75 v(xf.xb.xg3.sp2)=0.75 v(xf.xb.xg3.sp1)=0.75 v(xf.xb.xg3.sn14)=0.75 v(xf.xb.xg3.sn8)=0.75 v(xf.xb.xg3.sn4)=0.75 v(xf.xb.xg3.sn2)=0.75 v(xf.xb.xg3.sn1)=0.75
-.nodeset v(xf.xb.xg4.sp14)=0.75 v(xf.xb.xg4.sp8)=0.75 v(xf.xb.xg4.sp4)=0.75 v(xf.xb.xg4.sp2)=0.75 v(xf.xb.xg4.sp1)=0.75 v(xf.xb.xg4.sn14)=0.75 v(xf.xb.xg4.sn8)=0.75 v(xf.xb.xg4.sn4)=0.75 v(xf.xb.xg4.sn2)=0.75 v(xf.xb.xg4.sn1)=0.75
-.nodeset v(xf.xb.xax.tail)=0.75 v(xf.xb.xax.dump)=0.3 v(xf.xb.xao.tail)=0.65 v(xf.xb.xao.dump)=0.3
+* starting levels of the filter; the op needs more than the default
+* iterations at its last gmin step when cold
+.include $ROOT/benches/parts/filter_nodesets.inc
+.options itl1=500 itl2=500
 
 .control
 set num_threads=1

@@ -42,7 +42,7 @@ xdac therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm
 + clk dacp dacn vbp vbc vdda 0 dt_dac
 xbias iref vbp vbc vcmx vcmo vdda 0 dt_bias
 xcore gm_vbp gm_vbn vdda 0 dt_gmcore
-xfilter dacp dacn outp outn vcmx vcmo trim0 trim1 trim2 trim3 gm_vbp gm_vbn
+xf dacp dacn outp outn vcmx vcmo trim0 trim1 trim2 trim3 gm_vbp gm_vbn
 + vdda 0 dt_biquad
 .include $ROOT/benches/parts/trim_code.inc
 rbp outp 0 100k
@@ -52,6 +52,11 @@ cbn outn 0 10p
 
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
 .nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+.include $ROOT/benches/parts/filter_nodesets.inc
+
+* Newton limits raised: at ss, -40 C the first operating point needs more than
+* the default iterations at the last gmin step.
+.options itl1=500 itl2=500
 
 * small-signal drive for the cutoff check, zero in the transient
 iacp 0 dacp dc 0 ac 0.5
@@ -66,6 +71,8 @@ option reltol=1e-3
 * ---- capture at the nominal code --------------------------------------
 tran 1n 3.2u
 wrdata capture.txt v(outp) v(outn)
+let supply = v(vdda)[0]
+set supply = "$&supply"
 shell PYTHONPATH=$ROOT python3 -m delta_tune.spicetrim capture.txt --code 6 --capture capture.csv --raw code.raw
 
 * ---- returned code ----------------------------------------------------
@@ -86,14 +93,24 @@ end
 
 * ---- block levels and cutoff at the returned code ---------------------
 * The levels at codes 9 and 22 are plain words, read by the whole-macro step.
+* The trim code and then the lines are moved by alter, and each operating
+* point starts from the last one. A fresh start after alterparam and reset
+* failed gmin and source stepping at ss, -40 C and fell back to a transient
+* start.
 if valid = 1
-  alterparam trim_code = $&returned
-  reset
+  let level0 = $supply*(returned - 2*floor(returned/2))
+  let level1 = $supply*(floor(returned/2) - 2*floor(returned/4))
+  let level2 = $supply*(floor(returned/4) - 2*floor(returned/8))
+  let level3 = $supply*(floor(returned/8) - 2*floor(returned/16))
+  alter vtr0 dc = $&level0
+  alter vtr1 dc = $&level1
+  alter vtr2 dc = $&level2
+  alter vtr3 dc = $&level3
   op
   let outp_9 = v(outp)
   let outn_9 = v(outn)
-  let xp_9 = v(xfilter.xb.xp)
-  let xn_9 = v(xfilter.xb.xn)
+  let xp_9 = v(xf.xb.xp)
+  let xn_9 = v(xf.xb.xn)
   echo "block level at code 9: outp $&outp_9 outn $&outn_9 xp $&xp_9 xn $&xn_9"
 
   ac dec 50 10k 10meg
@@ -106,13 +123,15 @@ if valid = 1
   echo "cutoff_mhz = $&cutoff_mhz"
   echo "ratio_error_pct = $&ratio_error"
 
-  alterparam code_from = 22
-  reset
+  * lines 9 to 21 high from the start: code 22
+  foreach line 9 10 11 12 13 14 15 16 17 18 19 20 21
+    alter @vt{$line}[pwl] = [ 0 $supply 1 $supply ]
+  end
   op
   let outp_22 = v(outp)
   let outn_22 = v(outn)
-  let xp_22 = v(xfilter.xb.xp)
-  let xn_22 = v(xfilter.xb.xn)
+  let xp_22 = v(xf.xb.xp)
+  let xn_22 = v(xf.xb.xn)
   echo "block level at code 22: outp $&outp_22 outn $&outn_22 xp $&xp_22 xn $&xn_22"
 end
 .endc

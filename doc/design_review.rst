@@ -327,12 +327,19 @@ listed in the following table.
      - Operating points at ss_cold still fell back to a transient start in
        the trim bench, the block capture of the step bench and cm_loop.
      - loses truth
-     - RESULT_29
+     - Nodesets of the filter in one parts file, each trim segment's source
+       started at the level that its trim bit selects. The trim bench moves
+       its trim and line sources by ``alter`` from the previous solution
+       instead of a fresh start after ``reset``.
      - no fallback note in the sign-off log
    * - 30
      - The designed trim ratio (14 + code)/20 missed by 2.3 to 3.0% at
        ss_cold, so the 4% acceptance of case 19 could let a part land 7%
        low.
      - blocks trim accuracy
-     - RESULT_30
+     - The ratio itself held within 0.45% at a fixed DAC code. The miss came
+       from Gm2, whose full-scale signal current nearly equalled its tail
+       current at ss_cold, so the cutoff fell with the DAC code and the
+       capture (codes 9 to 22) saw another filter than the .ac check (code
+       9). Gm2 is now two Gm1 cells in parallel.
      - ``trim`` (ratio_error_pct, row trim_ratio)

@@ -57,8 +57,8 @@ C {lab_pin.sym} 520 -180 0 1 {name=l19 lab=VDDA}
 C {lab_pin.sym} 520 -150 0 1 {name=l20 lab=VBP}
 
 T {cascode gate} 460 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 20 0 0 {name=M6 l=1.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {weak diode, leaves 0.3 V across the cell source at ss_cold} 550 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 20 0 0 {name=M6 l=1.3u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {splits the stack, about 40 mV margin for source and cascode at ss_hot and ss_cold} 550 0 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 20 0 0 {name=l21 lab=VBC}
 C {lab_pin.sym} 520 -10 0 1 {name=l22 lab=VDDA}
 C {lab_pin.sym} 520 20 0 1 {name=l23 lab=VDDA}

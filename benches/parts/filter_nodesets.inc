@@ -1,0 +1,85 @@
+* ============================================================================
+* filter_nodesets.inc   starting levels of a dt_biquad placed as xf
+* ============================================================================
+* Needs .param trim_code and the filter as instance xf, with pins dacp, dacn,
+* outp and outn. Levels are those of ss, 1.08 V, -40 C at code 9.
+*
+* The source of a segment whose tail is off sits near its drain, held there
+* only by leakage; one that conducts sits a gate-source voltage above its
+* gate. Each source is therefore started at the level that its trim bit
+* selects. With one level for all of them the operating point failed gmin
+* and source stepping at ss, -40 C and fell back to a transient start.
+
+* trim bits
+.param nodeset_bit8 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param nodeset_bit4 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param nodeset_bit2 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param nodeset_bit1 = {floor(trim_code/1) - 2*floor(trim_code/2)}
+
+* pins
+.nodeset v(dacp)=0.17 v(dacn)=0.17 v(outp)=0.29 v(outn)=0.29
+
+* node x, its reference and the loop nets
+.nodeset v(xf.xb.xp)=0.345 v(xf.xb.xn)=0.345 v(xf.xb.xref)=0.355 v(xf.xb.xdio)=0.325
+.nodeset v(xf.cmx)=0.325   v(xf.cmo)=0.325
+
+* amplifiers: tail, dump and sense nodes
+.nodeset v(xf.xb.xax.tail)=0.80 v(xf.xb.xax.dump)=0.33 v(xf.xb.xax.sense)=0.345
+.nodeset v(xf.xb.xao.tail)=0.74 v(xf.xb.xao.dump)=0.33 v(xf.xb.xao.sense)=0.29
+
+* segment sources: always-on segment, then trim segments on or off
+* xg1
+.nodeset v(xf.xb.xg1.sp14)=0.65
+.nodeset v(xf.xb.xg1.sp8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sp4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sp2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sp1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sn14)=0.65
+.nodeset v(xf.xb.xg1.sn8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sn4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sn2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1.sn1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
+* xg2
+.nodeset v(xf.xb.xg2.sp14)=0.81
+.nodeset v(xf.xb.xg2.sp8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sp4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sp2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sp1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sn14)=0.81
+.nodeset v(xf.xb.xg2.sn8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sn4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sn2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2.sn1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
+* xg2b
+.nodeset v(xf.xb.xg2b.sp14)=0.81
+.nodeset v(xf.xb.xg2b.sp8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sp4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sp2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sp1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sn14)=0.81
+.nodeset v(xf.xb.xg2b.sn8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sn4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sn2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
+.nodeset v(xf.xb.xg2b.sn1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
+* xg3
+.nodeset v(xf.xb.xg3.sp14)=0.84
+.nodeset v(xf.xb.xg3.sp8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sp4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sp2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sp1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sn14)=0.84
+.nodeset v(xf.xb.xg3.sn8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sn4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sn2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg3.sn1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}
+* xg4
+.nodeset v(xf.xb.xg4.sp14)=0.84
+.nodeset v(xf.xb.xg4.sp8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sp4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sp2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sp1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sn14)=0.84
+.nodeset v(xf.xb.xg4.sn8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sn4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sn2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
+.nodeset v(xf.xb.xg4.sn1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}

@@ -11,6 +11,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 | The unit bench read no crossing | The kit buffers were connected input first; the kit's pin order is output, input, supplies | Instances corrected to `X A VDD VSS` |
 | The array's DC sweep took 79 s a sample | Every code step flips a latch, and each point falls back to gmin stepping | A transient version (48 s) was tried and dropped, see the next line; the DC sweep stays, and only the typical corner runs samples |
 | The transient mismatch bench read 0.21% at -40 C and 0.64% at 125 C, where the DC sweep read 0.15% and 0.14% | Each step was read 1.45 ns after its edge, and every cell's switching residue differs with its own mismatch | Back to the DC sweep |
+| The cell cascode left saturation by 16 mV at ss_hot during switching, while the source kept 100 mV | The cascode gate diode (1/1.3 um) took too much of the stack | Diode widened to 1.6 um, which leaves at least 38 mV to each at every corner and crossing |
 | The start-up row read exactly 1.000 at every corner | The core current was compared with an operating point that holds the same start-up branch | The start-up injector's own current is judged. With the sense device at a tenth of its width it reads 18.8% at ss_cold, where the old ratio still read 1.000 |
 | The cell current was 7.4% above IREF at ff_cold after the supply ramp | The NMOS mirror's input diode sat at 0.41 V and its copy at VBP (0.78 V); the 4/4 um devices have little output resistance there | Self-cascode NMOS mirror (a 24/4 um device above each 4/4 um one), 1.8% at ff_cold |
 
@@ -26,6 +27,10 @@ Each entry is a failure met while the design was built, with its cause and the f
 | Output-loop phase margin of 54 degrees at code 15, ff_cold | Loop gain rises with the trim code | 4 pF grounded on each output pin |
 | HD3 read -34 dBc at tt | ngspice's fft after linearize | The bench sums a Fourier series over exactly four periods (-48.7 dBc) |
 | The core start-up stayed on at ss_cold, 40% extra core current | Sense device too weak | Sense device 6/2 um, pull-up 0.15/20 um |
+| The trimmed cutoff landed 2.3 to 3.0% below the prediction at ss_cold | Gm2 had to deliver as much signal current as Gm1, up to about 34 uA at full scale, from tails of about 34 uA at ss_cold, so the cutoff fell with the DAC code (0.691 MHz at code 1 against 0.998 MHz at code 16) | Gm2 is two Gm1 cells in parallel, and the grounded x capacitors went from 10 to 13.3 pF to keep the x loop's pole |
+| HD3 read -35.5 dBc at ss_cold | Same cause: Gm2's pair current fell to 19% of its mean over the tone | -41.7 dBc with the new Gm2, now limited by the Gm1 pair (30%); the stretch row stays missed |
+| The Gm1 pair sat 10.6 mV in triode at ff, 125 C, 1.08 V with high passives | VCMX, one unit current in rppd, rose with the resistor corner | Node x is held at the sinks' gate voltage plus 45 mV (29 mV margin there) |
+| With the x reference at VBN plus 30 mV the Gm4 pair went 7.8 mV into triode | Node x too low for Gm4's pair | Offset raised to 45 mV |
 | Pair flicker noise dominated (57.7 nV/rtHz at tt) | Short pair devices | Pairs 1 um long (47.9 nV/rtHz at tt, filter alone) |
 | The fixed x sinks were in triode at 125 C (-51 mV of margin at ff, -33 mV at tt, -13 mV at ss) | Their saturation voltage never falls below about 0.145 V at 125 C, and node x sat at 0.14 to 0.16 V | VCMX raised to 0.236 V and the sink current density halved (same 2 um length, twice the fingers) |
 | 1 um sinks of the same area left x 33 to 41 mV below VCMX when hot and Q at 0.64 | Early voltage of about 1 V at low VGS | 2 um sinks kept, fingers doubled |
@@ -74,5 +79,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 | A wire in place of the latch passed the latch check | Both sides were sampled at the rising edge, before the lines move | The latches are also sampled just before the falling edge |
 | The Icarus latch checker in d_cosim reported time reversals at ff_cold | ngspice steps back across clock edges, which the Icarus shim cannot follow | The latches are read from the run's waveforms by the command bench |
 | The logic's register delay was the typical value at every corner | d_cosim takes one number | The command bench sets it from the kit flip-flop's Liberty at the corner (slow_1p08V_125C stands in at ss, -40 C, where the kit's flip-flop netlist gives 239 ps against 232 ps at 125 C) |
+| The trim bench's operating points at ss_cold fell back to a transient start, and once failed outright (code -1) | Sources of switched-off trim segments are held only by leakage, and a fresh solve after `reset` starts from nothing | Nodesets from a solved ss_cold point, each segment source at the level its trim bit selects, larger iteration limits, and trim and line sources moved by `alter` from the previous solution |
+| The headroom bench's operating point failed at tt, -40 C, 1.32 V | One nodeset level (0.75 V) for every segment source, on or off | The shared nodesets of the trim bench |
+| `let a = x > y` printed nothing | It is output redirection in ngspice, not a comparison | `gt` and `lt` |
 | Alive guards written with `let` vectors printed nothing | The next analysis's plot cannot see them | Control variables hold the guard |
 | The whole-macro step read a 5% small step at tt | The reset code (16) for the first clocks moved the output 7 mV before the step | The step is taken from the settled quarter-scale level of the trimmed block |
