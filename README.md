@@ -10,118 +10,188 @@ rppd, so every Gm goes as 1/R and the cutoff as 1/(RC), and a 4-bit trim sets
 the cutoff in production. The main figure is in-band output noise.
 
 ```
- WORD[15:0] -> modulator -> thermometer --31--> 31 x dt_unit ---+--> DACP --> dt_biquad --> OUTP --> board
- CLK, RST_N   (EF2, 16->5)  (5->31, reg.)      (latch, driver,   +--> DACN --> (Gm1..Gm4,  --> OUTN --> board
-                                                cascoded source)               C1, C2, 2 CM loops)
- IREF ---> dt_bias (VBP, VBC, VCMX, VCMO)     dt_gmcore (constant-gm core, start-up) ---> Gm tails and sinks
+ WORD[15:0] -> modulator -> thermometer --31--> dt_array (drawn) ---+--> DACP --> dt_biquad --> OUTP --> board
+ CLK, RST_N   (EF2, 16->5)  (5->31, reg.)      31 x (latch, driver,  +--> DACN --> (Gm1, Gm2 = 2 x Gm1,  --> OUTN --> board
+                                                cascoded source)                  Gm3, Gm4, C1, C2, 2 CM loops)
+ IREF ---> dt_bias (VBP, VBC, VCMO)     dt_gmcore (constant-gm core, start-up) ---> Gm tails and sinks
  TRIM[3:0] -> tail and sink segments of every Gm
 ```
 
+The unit-cell array is drawn (section 3). The rest of the macro is simulated
+from its schematic netlists: xschem leaf cells and the SPICE levels above them.
+Gm2 is built from two Gm1 cells in parallel, so that its pairs keep current at
+full scale when the core runs low at ss and -40 C. Node x is held at the
+sinks' own gate voltage plus 45 mV, which follows the threshold as the Gm1
+pair's limit does.
+
 ## 1 Results
 
-The figures below are from `signoff sim` runs of the benches in `benches/` on the
-schematic netlists (xschem leaf cells, hand-written SPICE above them). Nothing is
-drawn or extracted yet. Each figure names its bench; the corners are those of
-the locked limits.
+The following table is the `spec` table of the `signoff run` of
+`signoff/delta_tune.toml` made by `.ci/run` on a clean clone of commit
+db11404. "Worst" is the worst value over the corners, samples and points
+that the row covers. The last column says what was simulated. Every bench that
+holds the DAC (unit_mc, trim, noise, cm_loop, startup, headroom, power and the
+whole-macro step) simulates the extracted array (Magic, capacitance only)
+inside otherwise schematic blocks. The unit bench runs one unit cell from its
+schematic with estimated local wire loads, and the HD3 bench runs the filter
+alone. signoff calls every row "met on the schematic" because the bias, core
+and filter have no layout.
 
-The following table is the `spec` table of the `signoff run` made by `.ci/run` on a clean clone of commit 1e8d58b. "Worst" is the worst value over the corners, samples and points that the row covers.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| unit current mismatch sigma(I)/I over the 31 cells of each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14906 | % | tt temp=-40 vdd=1.08, mean of 10 samples | 0.11184 | 0.14906 | met on the schematic |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 0.96579 | MHz | ff_cold sample 1 | 0.96579 | 1.0297 | met on the schematic |
+| in-band differential output noise at 100 kHz, DAC at mid code, estimated from .noise | at most 80 | 61.113 | nV/rtHz | ss_hot | 33.393 | 61.113 | met on the schematic |
+| phase margin of each common-mode loop | at least 55 | 60.721 | deg | ff_cold | 60.721 | 104.26 | met on the schematic |
+| HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -41.716 | dBc | ss_cold | -53.322 | -41.716 | missed on the schematic (stretch) |
+| each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99614 | 1.0166 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0584 | us | tt | 1.0584 | 1.0584 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1254 | us | ss_cold | 1.0327 | 1.1254 | met on the schematic |
+| settled differential output step for the same word step | at least 0.08 | 0.10295 | V | ff_cold | 0.10295 | 0.12657 | met on the schematic |
+| analog supply power at mid code with the clock running, from a transient | at most 2 | 1.4351 | mW | tt | 1.4351 | 1.4351 | met on the schematic |
+| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 |  | % |  |  |  | not measured |
+| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 |  | dBc |  |  |  | not measured (stretch) |
+| failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| setup slack at 122.88 MHz with a 5% derate, printed for the slow and the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack with a 5% derate, printed for the slow and the fast corner | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| switch gate crossing above VSSA on every transition of a unit cell | at most 0.15 | 0.0058079 | V | ff_cold | 0.0034447 | 0.0058079 | met on the schematic |
+| highest voltage of the switch common node of a unit cell | at most 0.71 | 0.62944 | V | ss_cold | 0.53907 | 0.62944 | met on the schematic |
+| saturation margin of the cell's current source at the worst point of the transient | at least 0 | 38.032 | mV | ss_cold | 38.032 | 46.163 | met on the schematic |
+| saturation margin of the cell's cascode at the worst point of the transient | at least 0 | 46.811 | mV | ss_hot | 46.811 | 411.69 | met on the schematic |
+| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 6 |  | tt sample 1 | 6 | 6 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.045792 | % | tt sample 1 | 0.033384 | 0.045792 | met on the schematic |
+| start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0098094 | % | ss_hot | 2.8264e-06 | 0.0098094 | met on the schematic |
+| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.608 | mV | ss_hot | -10.608 | -1.9019 | met on the schematic |
+| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.28193 | % | ss_cold | 0.062366 | 0.28193 | met on the schematic |
+| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.43835 | % | ss_cold | 0.0058097 | 0.43835 | met on the schematic |
+| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 175.4 | ps | ff_cold | 175.4 | 423.67 | met on the schematic |
+| clocks on which the 31 latch outputs differ from the code they must show, just before each rising and each falling edge, through the whole step run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 10.748 | mV | ff_cold temp=125 vdd=1.32 | 10.748 | 71.99 | met on the schematic |
+| saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 32.288 | mV | ff_cold temp=125 vdd=1.08 | 32.288 | 260 | met on the schematic |
+| saturation margin of the Gm2 to Gm4 pairs with the DAC at code 1 and at code 30 | at least 0 | 93.762 | mV | ff_cold temp=125 vdd=1.08 | 93.762 | 283.02 | met on the schematic |
+| saturation margin of every conducting tail of Gm1 to Gm4 with the DAC at code 1 and at code 30 | at least 0 | 15.849 | mV | ss_hot temp=125 vdd=1.08 | 15.849 | 402.47 | met on the schematic |
+| saturation margin of the Gm4 sinks on the output with the DAC at code 1 and at code 30 | at least 0 | 13.476 | mV | ff_cold temp=125 vdd=1.08 | 13.476 | 126.11 | met on the schematic |
+| saturation margin of the loop-driven sinks with the DAC at code 1 and at code 30 | at least 0 | 13.476 | mV | ff_cold temp=125 vdd=1.08 | 13.476 | 126.11 | met on the schematic |
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| unit current mismatch sigma(I)/I over the 31 cells of each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14909 | % | tt temp=-40 vdd=1.08, mean of 10 samples | met on the schematic |
-| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 0.96839 | MHz | ss_cold sample 2 | met on the schematic |
-| in-band differential output noise at 100 kHz, DAC at mid code, estimated from .noise | at most 80 | 53.68 | nV/rtHz | ss_hot | met on the schematic |
-| phase margin of each common-mode loop | at least 55 | 60.571 | deg | ff_cold | met on the schematic |
-| HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -35.499 | dBc | ss_cold | missed on the schematic (stretch) |
-| each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0162 |  | ff_cold | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0888 | us | tt | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1631 | us | ss_cold | met on the schematic |
-| settled differential output step for the same word step | at least 0.08 | 0.11545 | V | ff_cold | met on the schematic |
-| analog supply power at mid code with the clock running, from a transient | at most 2 | 1.1566 | mW | tt | met on the schematic |
-| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 |  | % |  | not measured |
-| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 |  | dBc |  | not measured (stretch) |
-| failures of the self-checking bench around the model | at most 0 | 0 |  | tt | met |
-| output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | met |
-| setup slack at 122.88 MHz with a 5% derate, printed for the slow and the fast corner | at least 0 |  | ns |  | not measured |
-| hold slack with a 5% derate, printed for the slow and the fast corner | at least 0 |  | ns |  | not measured |
-| detailed-route DRC and antenna violations | at most 0 |  |  |  | not measured |
-| switch gate crossing above VSSA on every transition of a unit cell | at most 0.15 | 0.0057631 | V | ff_cold | met on the schematic |
-| highest voltage of the switch common node of a unit cell | at most 0.71 | 0.62974 | V | ss_cold | met on the schematic |
-| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.412 | mV | ss_hot | met on the schematic |
-| clocks on which the 31 latch outputs differ from the thermometer code of the previous clock, through the whole step run | at most 0 | 0 |  | tt | met on the schematic |
-| saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 30.83 | mV | ff_cold temp=125 vdd=1.08 | met on the schematic |
-| saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 19.101 | mV | ff_cold temp=125 vdd=1.08 | met on the schematic |
+The drawn array has its own configuration, `signoff/dt_array.toml`, whose
+results in the same CI run are the following.
 
-The bench run times of the same run are the following, in wall-clock minutes of each run, while the runs shared the 8 cores of the machine.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| unit current mismatch sigma(I)/I over the 31 cells of the drawn and extracted array, each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14906 | % | tt temp=-40 vdd=1.08, mean of 10 samples | 0.11186 | 0.14906 | met |
+
+The noise figure is an estimate from `.noise` with every cell static at mid
+code, because ngspice has no periodic noise analysis and its devices are
+silent in transient. It is printed at trim codes 0, 6 and 15. HD3, a stretch
+row, is missed at ss_cold (-41.7 dBc), where the Gm1 pair's current falls to
+30% of its mean over the tone. Extraction is capacitance only, so the DC rows
+on the extracted array see no wire resistance. The layout script's comment
+gives the worst VDDA drop between two sites, from the kit's sheet resistances,
+as 31 uV with the port fed at its middle and 39 uV fed at both ends (the plan
+allows 0.1 mV, or 0.08% of a unit current).
+
+Two things changed after that run. The noise bench at ss_cold reached one of
+its operating points only through ngspice's transient fallback (signoff noted
+it). It now starts from the filter nodesets of the trim bench, and a run of it
+at the four corners after that change (`signoff sim`, not a CI run) gave the
+same figures with no fallback. The rows trim_code and trim_ratio were judged at
+tt alone in that run, because a row with samples and no corners runs at the
+typical corner. They now name all four corners. The same run's trim logs at
+the other corners give codes 1 to 11 and ratio errors from -0.20 to +0.42%.
+
+Figures not yet met, and parts not yet built, are listed in `signoff/pending`,
+which CI prints. The model, the flow of the modulator through OpenROAD, two of
+the four planted faults and the datasheet are not built yet.
+
+### 1.1 Run time
+
+The same CI run took 41 minutes of wall time on 8 cores and 229
+core-minutes of user time (`time bash .ci/run`), against a budget of 200
+core-minutes, which lets a machine with 2 cores finish inside the 120-minute
+limit of CI. The run is over that budget by 29 core-minutes, which is listed
+in `signoff/pending` with its causes. The three configurations run side by side. The bench run times are
+the following, in wall-clock minutes, while the runs shared the 8 cores.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| cm_loop | 4 | 2.3 | 6.6 |
-| filter_hd3 | 4 | 0.8 | 3.0 |
-| headroom | 16 | 1.8 | 7.2 |
-| logic | 1 | 0.2 | 0.2 |
-| macro_step | 4 | 20.1 | 74.0 |
-| noise | 4 | 0.3 | 1.0 |
-| power | 1 | 2.3 | 2.3 |
-| startup | 4 | 1.1 | 3.7 |
-| trim | 16 | 3.5 | 35.1 |
-| unit | 4 | 0.4 | 1.4 |
-| unit_mc | 20 | 1.9 | 25.4 |
-
-Before the first whole-macro run, a 0.2 us slice at tt took 6.2 minutes with
-reltol of 1e-4 and a 0.1 ns step limit (330 time points a clock). With reltol
-of 1e-3, a 1 ns step limit and an XSPICE truncation tolerance of 7, a 0.1 us
-slice took 40 s, and the whole 1.8 us step run takes about 20 minutes a corner.
-The step run starts its filter nodes by `.ic` at the quarter-scale levels of the
-trimmed block.
-
-The trim bench is one ngspice run: the block capture, the trim procedure
-(`python3 -m delta_tune.spicetrim`, called from the deck), and the `.ac` check at
-the returned code, so the capture and the check see one mismatch sample. The
-`macro_step` command bench runs the same deck at its corner and then the whole
-macro at the returned code. The noise figure is an estimate from `.noise` with
-every cell static at mid code, because ngspice has no periodic noise analysis
-and its devices are silent in transient. HD3, a stretch row, is missed at
-ss_cold (-35.5 dBc), where the constant-gm core runs at 0.61 of its typical
-current.
-
-Figures not yet met, and parts not yet built, are listed in `signoff/pending`,
-which CI prints.
+| cm_loop (delta_tune) | 4 | 3.2 | 7.2 |
+| filter_hd3 (delta_tune) | 4 | 0.7 | 2.6 |
+| headroom (delta_tune) | 16 | 2.8 | 14.6 |
+| logic (delta_tune) | 1 | 0.1 | 0.1 |
+| macro_step (delta_tune) | 4 | 20.4 | 72.0 |
+| noise (delta_tune) | 4 | 2.4 | 5.9 |
+| power (delta_tune) | 1 | 2.4 | 2.4 |
+| startup (delta_tune) | 4 | 1.1 | 4.0 |
+| trim (delta_tune) | 16 | 6.7 | 84.0 |
+| unit (delta_tune) | 4 | 0.2 | 0.7 |
+| unit_mc (delta_tune) | 20 | 4.1 | 53.6 |
+| array_mc (dt_array) | 20 | 3.9 | 53.1 |
+| headroom (crossing) | 1 | 0.4 | 0.4 |
 
 ## 2 Crossings of the ranges
 
 The shortest bench of each block was also run once outside CI, by
-`make crossings` at commit 54186b6, at corners where the specification's
-ranges cross: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V, and the same two
-with the passives at the opposite corner. The results are schematic figures.
+`make crossings` on the circuit of commit da65184, at corners where the
+specification's ranges cross: ss at -40 C and 1.08 V, ff at 125 C and 1.08 V,
+and the same two with the passives at the opposite corner. The unit row was
+run again after the cascode diode was widened (commit db11404). The results
+are the following.
 
 | Bench | ss, -40 C | ss, -40 C, low R and C | ff, 125 C, 1.08 V | ff, 125 C, high R and C |
 |---|---|---|---|---|
-| unit: crossing, common node (V) | 0.004, 0.630 | 0.004, 0.628 | 0.005, 0.422 | 0.004, 0.424 |
-| trim: code, cutoff (MHz) | 10, 0.959 | 3, 0.979 | 4, 0.993 | 11, 0.993 |
-| noise (nV/rtHz) | 40.9 | 39.0 | 50.2 | 52.5 |
-| cm_loop: lowest phase margin (deg) | 63.8 | 63.2 | 58.2 | 58.9 |
-| startup: bias ratios | no figure (1) | 0.997, 1.000 | 1.008, 1.000 | 1.008, 1.000 |
-| headroom: Gm1 pair, x sinks (mV) | 61.8, 77.1 | 104.7, 40.7 | 30.8, 19.1 | **-10.6**, 53.8 |
+| unit: source, cascode margin (mV) | 38.0, 96.5 | 38.1, 98.0 | 50.8, 159.1 | 50.8, 157.3 |
+| trim: code, cutoff (MHz), ratio error | 9, 1.0198, +0.13% | 2, 1.0067, -0.01% | 4, 1.0138, +0.06% | 12, 1.0302, **+1.36%** |
+| noise (nV/rtHz) | 47.0 | 44.4 | 58.0 | 58.8 |
+| cm_loop: lowest phase margin (deg) | 63.8 | 63.0 (1) | 58.6 | 59.3 |
+| startup: output common mode (mV) | -4.4 | +0.2 | -11.2 | -17.75 |
+| headroom: Gm1 pair, x sinks (mV) | 30.5, 100.5 | 22.3, 114.9 | 10.7, 32.3 | 18.9, 15.2 |
 
-(1) The design operating point of the start-up bench failed to converge at ss,
--40 C. The bench now sets nodesets on the bias nodes, and CI runs it at ss_cold.
+(1) At trim code 15 the operating point converged only through ngspice's
+transient fallback.
 
-The Gm1 pair leaves saturation at ff, 125 C with high resistors, because VCMX
-is one unit current in rppd and rises with the resistor corner. The case is
-listed in `signoff/pending`.
+At ff, 125 C and 1.08 V the common-mode loops run out of range, because the
+fixed sinks are mirrored at a low drain voltage. With high passives node x sits
+35 mV below its reference, which gives the trim ratio error of 1.36% and leaves
+the Gm2 to Gm4 pairs 4 mV of margin. Both cases are listed in
+`signoff/pending`. The Gm1 pair, which sat 10.6 mV in triode there in the first
+landing, is held by the configuration `signoff/crossing.toml`, which CI runs:
+the headroom bench alone at ff, 125 C, 1.08 V with high passives.
 
-## 3 Commands
+## 3 Drawn array
+
+The unit-cell array is one Magic script, `layout/dt_array.tcl`, which places
+the kit's device generators and draws every wire as a rectangle. The 31
+cascoded sources sit on a matrix of 4 rows of 8 sites, with a spare site and a
+ring of dummies. Consecutive thermometer cells sit on sites mirrored through
+the matrix centre, so a linear gradient cancels at every odd code. The switch
+row below holds the 31 latches, drivers and switch pairs in thermometer order,
+each under its D input, on its own VDDA rail that meets the matrix mesh only at
+the port. CLK runs along the row as one spine fed from its middle, and OUTP and
+OUTN leave the row's middle as a pair. The layout measures 302.1 um by 97.9 um
+(29,583 um2, against a budget of 0.03 mm2). `scripts/plot_layout.py` made the
+picture from the GDS of `make layout`.
+
+![Drawn unit-cell array](doc/dt_array.png)
+
+Each common node runs from its cascode to its switch pair as Metal3, Metal4 and
+Metal3, every one 181.1 um long. Extraction gives 24 to 45 fF on a common node,
+of which up to 17 fF couples to another cell's common node. The dummies have
+every terminal on VDDA, so LVS drops them on both sides and catches only a
+dummy that is tied wrongly. Antenna and density rules were not run.
+
+## 4 Commands
 
 The main job, the whole-macro step at tt with its plot:
 
     make step
 
-which builds the netlists and the co-simulation library, runs the `macro_step`
-bench at tt (block capture, trim procedure, then the whole macro stepped from
-0x4000 to 0xC000), and writes `build/step_tt.png`. The committed copy,
-`doc/step_tt.png`, was made by `scripts/plot_step.py` from the tt run of the CI
-run named in section 1 (schematic netlists).
+which builds the netlists, the co-simulation library and the array's GDS,
+runs the `macro_step` bench at tt (block capture, trim procedure, then the
+whole macro stepped from 0x4000 to 0xC000 with the extracted array), and writes
+`build/step_tt.png`. The committed copy, `doc/step_tt.png`, was made by
+`scripts/plot_step.py` from the tt run of the CI run named in section 1.
 
 ![Whole-macro step at tt](doc/step_tt.png)
 
@@ -129,30 +199,32 @@ The tests:
 
     make test
 
-CI (`.ci/run`) installs the Python packages, builds everything from source, prints
-`signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and then
-`make test`.
+CI (`.ci/run`) installs the Python packages, builds everything from source,
+prints `signoff/pending`, runs `signoff run` on every configuration in
+`signoff/` side by side, and then `make test`. `make layout` draws the array,
+and `make crossings` runs the crossing corners of section 2.
 
-## 4 Tools
+## 5 Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
-ngspice 45 with XSPICE d_cosim, xschem, Icarus Verilog, Verilator, GNU make and
-Python 3.11, with the IHP SG13G2 kit under `PDK_ROOT`. `signoff run` judges
-every row of the locked limits at every corner. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is listed in `signoff/pending`.
+ngspice 45 with XSPICE d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Verilator, GNU make and Python 3.11, with the IHP SG13G2 kit under `PDK_ROOT`.
+`signoff run` judges every row of the locked limits at every corner. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 The folders are the following.
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: latch, driver, source, bias, transconductors, common-mode amplifier, constant-gm core |
-| `spice/` | levels above the leaf cells: unit cell, DAC, biquad, logic wrapper, macro |
+| `spice/` | levels above the leaf cells: unit cell, array (its LVS schematic), DAC, biquad, logic wrapper, macro |
+| `layout/` | the Magic script of the drawn array |
 | `rtl/` | modulator and thermometer decoder (SystemVerilog) |
-| `benches/` | ngspice decks and command benches, one for each row |
+| `benches/` | ngspice decks and command benches, one for each row, and their shared parts |
 | `delta_tune/` | trim procedure (Python) |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest suite and its capture files |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest suite, its capture files and the planted faults |
 | `doc/` | design review, failure log, plots |
