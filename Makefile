@@ -7,9 +7,9 @@ CELLS    := dt_latch dt_driver dt_source dt_bias dt_gm dt_gm1 dt_cmamp dt_gmcore
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists cosim layout signoff test step crossings clean
+.PHONY: all netlists cosim layout signoff test step crossings model model-sfdr-sweep flow datasheet-plots clean
 
-all: netlists cosim layout
+all: netlists cosim layout model
 
 # xschem netlists ------------------------------------------------------------
 # xschem exits 1 without a netlist where HOME has no .xschem, so make it first.
@@ -27,6 +27,25 @@ netlists: $(NETLISTS)
 cosim:
 	bash scripts/build_cosim.sh
 
+# real-number model -----------------------------------------------------------
+# Verilator may leave an unchanged binary alone, so it is touched for make and
+# for the staleness check of delta_tune.model.
+
+MODEL_SOURCES := model/dt_model_tb.sv model/dt_model.sv model/dt_dac_model.sv \
+                 model/dt_biquad_model.sv rtl/dt_logic.sv rtl/dt_modulator.sv rtl/dt_thermometer.sv
+
+model: build/model/dt_model
+
+build/model/dt_model: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary -j 2 --timescale 1ps/1ps --top-module dt_model_tb \
+	  --Mdir build/model/obj -o ../dt_model $(MODEL_SOURCES) > build/model/build.log 2>&1 \
+	  || { tail -20 build/model/build.log; exit 1; }
+	@touch $@
+
+model-sfdr-sweep: model
+	$(PYTHON) benches/model_sfdr.py --sweep 200 --report doc/model_sfdr_sweep.txt
+
 # drawn array ----------------------------------------------------------------
 # Magic exits 0 after a Tcl error in batch, so the GDS is checked afresh.
 
@@ -41,6 +60,11 @@ build/layout/dt_array.gds: layout/dt_array.tcl
 	  ../../layout/dt_array.tcl > dt_array.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/dt_array.log; exit 1; }
 
+# logic through the stock OpenROAD flow --------------------------------------
+
+flow:
+	bash flow/run.sh build/flow
+
 # sign-off and tests ---------------------------------------------------------
 
 signoff: all
@@ -51,6 +75,13 @@ STEP_RUN := build/signoff/delta_tune.sim.macro_step/spec/macro_step/tt/macro
 step: all
 	signoff sim signoff/delta_tune.toml macro_step --corner tt
 	$(PYTHON) scripts/plot_step.py $(STEP_RUN)/macro_step.txt build/step_tt.png
+
+# datasheet curves from the run folders of a sign-off run ---------------------
+
+RUNS ?= build/signoff/delta_tune/spec
+
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py $(RUNS) doc
 
 # crossings of the ranges, outside CI -----------------------------------------
 

@@ -31,6 +31,9 @@ cln outn 0 10p
 * iterations at its last gmin step when cold
 .include $ROOT/benches/parts/filter_nodesets.inc
 .options itl1=500 itl2=500
+* The static cell array never converges from a plain Newton start, so each
+* operating point goes straight to gmin stepping.
+.options noopiter
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 // ============================================================================
-// logic_tb.sv          Self-checking testbench of dt_logic
+// logic_tb.sv          Self-checking testbench of dt_logic in dt_model
 // ============================================================================
 
 `timescale 1ps / 1ps
@@ -10,15 +10,19 @@ module logic_tb;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam int PERIOD      = 8138;      // 122.88 MHz
-    localparam int MEAN_CLOCKS = 4096;
-    localparam int RANDOM_RUN  = 20000;
-    localparam int MAX_REPORTS = 20;
+    localparam int  PERIOD        = 8138;      // 122.88 MHz
+    localparam int  MEAN_CLOCKS   = 4096;
+    localparam int  RANDOM_RUN    = 20000;
+    localparam int  MAX_REPORTS   = 20;
+    localparam int  MODEL_SETTLE  = 640;       // clocks, 5.2 us
+    localparam real LEVEL_CODES   = 0.002;     // tolerance of the model's level
 
     logic        clk   = 1'b0;
     logic        rst_n = 1'b0;
     logic [15:0] word  = 16'h8000;
     logic [30:0] therm;
+    real         vx;
+    real         vo;
 
     int        failures     = 0;
     int        reports      = 0;
@@ -26,11 +30,17 @@ module logic_tb;
     bit        checking     = 1'b0;
     bit [30:0] unknown_bits = '0;
 
-    dt_logic dut (
-        .CLK   (clk),
-        .RST_N (rst_n),
-        .WORD  (word),
-        .THERM (therm)
+    dt_model #(
+        .CLOCK_PERIOD (PERIOD * 1.0e-12)
+    ) dut (
+        .CLK         (clk),
+        .RST_N       (rst_n),
+        .WORD        (word),
+        .BYPASS      (1'b0),
+        .BYPASS_CODE (5'd0),
+        .THERM       (therm),
+        .VX          (vx),
+        .VO          (vo)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -102,8 +112,34 @@ module logic_tb;
                 fail($sformatf("code %0d out of range", code));
             if (!rst_n && therm !== therm_of(16))
                 fail($sformatf("therm %h during reset", therm));
+            if (vo != vo || vx != vx)
+                fail("model output is not a number");
         end
     end
+
+    // ------------------------------------------------------------------------
+    // Model level
+    // ------------------------------------------------------------------------
+
+    // Settled output for a mean code, from the parameters that dt_model read.
+    // Every cell must carry the same current, because the level of a
+    // dithered code then depends on its mean alone.
+    function automatic real model_level(input real code);
+        real current;
+        real damping;
+        real gain;
+
+        current = dut.cell_current[0];
+        damping = dut.gm3 + dut.gx;
+        gain    = dut.gm1 * dut.gm4 / (dut.gm2 * dut.gm4 + dut.go * damping);
+        return gain * current * (dut.rp * code - dut.rn * (31.0 - code));
+    endfunction
+
+    task automatic check_currents();
+        for (int k = 1; k < 31; k++)
+            if (dut.cell_current[k] != dut.cell_current[0])
+                fail($sformatf("cell %0d current differs, the level check needs equal cells", k));
+    endtask
 
     // ------------------------------------------------------------------------
     // Stimulus
@@ -115,18 +151,29 @@ module logic_tb;
 
     task automatic check_mean(input logic [15:0] value);
         real sum = 0.0;
+        real level_sum = 0.0;
         real mean, expected;
+        real level, expected_level, tolerance;
 
         word = value;
         clocks(8);
         for (int n = 0; n < MEAN_CLOCKS; n++) begin
             @(negedge clk);
             sum += code_of(therm);
+            if (n >= MODEL_SETTLE)
+                level_sum += vo;
         end
         mean     = sum / MEAN_CLOCKS;
         expected = 2.5 + 26.0 * value / 65536.0;
         if (mean < expected - 0.01 || mean > expected + 0.01)
             fail($sformatf("word %h mean %f, expected %f", value, mean, expected));
+
+        level          = level_sum / (MEAN_CLOCKS - MODEL_SETTLE);
+        expected_level = model_level(expected);
+        tolerance      = LEVEL_CODES * (model_level(1.0) - model_level(0.0));
+        if (!(level > expected_level - tolerance && level < expected_level + tolerance))
+            fail($sformatf("word %h model level %.6f mV, expected %.6f mV",
+                           value, 1e3 * level, 1e3 * expected_level));
     endtask
 
     task automatic hold_word(input logic [15:0] value, input int count);
@@ -149,7 +196,8 @@ module logic_tb;
         #(PERIOD / 4) rst_n = 1'b1;
         clocks(4);
 
-        // Mean code
+        // Mean code and model level
+        check_currents();
         check_mean(16'h4000);
         check_mean(16'hC000);
         check_mean(16'h8000);

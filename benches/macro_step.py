@@ -6,28 +6,21 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path.cwd()
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from delta_tune.benchdeck import (  # noqa: E402
+    ROOT, BenchError, array_drawn, deck_body, inner_errors, netlist_cells, run_deck, figures_of,
+    trim_code, without_cells)
+
 LEVELS = re.compile(r"^block level at code (\d+): outp (\S+) outn (\S+) xp (\S+) xn (\S+)\s*$")
-INNER_ERROR = re.compile(r"^\s*Error\b|\bfailed!")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
-ENDS = re.compile(r"^\s*\.ends\b", re.I)
 
 # Nodes of the macro that start at the block's levels at code 9
 MACRO_NODES = {"outp": "outp", "outn": "outn", "xp": "xdut.xfilter.xb.xp", "xn": "xdut.xfilter.xb.xn"}
-
-# Once the DAC holds the drawn array, the array comes only from the sign-off
-# netlist, and its schematic files are never inlined.
-DAC = ROOT / "spice/dt_dac.spice"
-ARRAY_USE = re.compile(r"^\s*x\S*\s.*\sdt_array\s*$", re.I | re.M)
-ARRAY_FILES = ("spice/dt_array.spice", "spice/dt_unit.spice")
 
 # Clock-to-output of sg13g2_dfrbpq_1 (ps), mean of rise and fall at the first
 # entry of the kit's Liberty tables (18.6 ps clock edge, 1 fF), the shortest
@@ -50,10 +43,6 @@ SAMPLE_GUARD_S = 100e-12    # before each clock edge
 UNRESOLVED     = 0.25       # of the supply either side of mid rail
 
 
-class BenchError(Exception):
-    pass
-
-
 def fail(message):
     print(f"macro_step: {message}", file=sys.stderr)
     sys.exit(1)
@@ -62,18 +51,6 @@ def fail(message):
 # ----------------------------------------------------------------------------
 # Checks on what the decks and the procedure return
 # ----------------------------------------------------------------------------
-
-def trim_code(value):
-    """The returned trim code, refused unless it is an integer from 0 to 15."""
-    if value is None or not math.isfinite(value) or value != int(value) or not 0 <= value <= 15:
-        raise BenchError(f"the trim procedure returned code {value}, not an integer from 0 to 15")
-    return int(value)
-
-
-def inner_errors(log):
-    """Lines of an ngspice log that report an error or a failed measure."""
-    return [line.strip() for line in log.splitlines() if INNER_ERROR.search(line)]
-
 
 def liberty_corner(process):
     if process == "ff":
@@ -91,84 +68,13 @@ def logic_delay_ps(process):
 # Decks
 # ----------------------------------------------------------------------------
 
-def array_drawn():
-    return bool(ARRAY_USE.search(re.sub(r"\n\s*\+", " ", DAC.read_text())))
-
-
-def netlist_cells(path):
-    return {match[1].lower() for line in Path(path).read_text(errors="replace").splitlines()
-            if (match := SUBCKT.match(line))}
-
-
-def expand(lines, skipped=()):
-    """Project includes inlined, with $ROOT set, as sign-off does for plain decks."""
-    result = []
-    for line in lines:
-        line = line.replace("$ROOT", str(ROOT))
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith(str(ROOT)):
-            if Path(words[1]).resolve() in skipped:
-                continue
-            result += expand(Path(words[1]).read_text().splitlines(), skipped)
-        else:
-            result.append(line)
-    return result
-
-
-def without_cells(lines, cells):
-    """Lines less the definitions of the given subcircuits, whose sign-off netlist is simulated."""
-    result, inside = [], None
-    for line in lines:
-        match = SUBCKT.match(line)
-        if inside is None and match and match[1].lower() in cells:
-            inside = match[1]
-        elif inside is not None:
-            if ENDS.match(line):
-                inside = None
-        else:
-            result.append(line)
-    return result
-
-
-def deck_body(path, cells, skipped):
-    """A bench deck without the lines that the sign-off header and netlist supply."""
-    lines = []
-    for line in path.read_text().splitlines()[1:]:
-        lowered = line.strip().lower()
-        if lowered.startswith(".lib") or lowered.startswith(".param vdd="):
-            continue
-        if lowered.startswith(".include sg13g2_stdcell"):
-            continue
-        lines.append(line)
-    return without_cells(expand(lines, skipped), cells)
-
-
 def run(name, lines, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    deck = folder / f"{name}.sp"
-    header = [f"* {name} at {os.environ.get('SIGNOFF_CORNER', '?')}",
-              f".include {os.environ['SIGNOFF_HEADER']}",
-              f".include {os.environ['SIGNOFF_NETLIST']}"]
-    deck.write_text("\n".join(header + lines + [""]))
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode})")
-    # ngspice exits 0 after an error inside a control block.
-    errors = inner_errors(log)
-    if errors:
-        raise BenchError(f"{deck}: {len(errors)} errors or failed measures, first '{errors[0]}'")
-    figures, levels = {}, {}
-    for line in result.stdout.splitlines():
-        if match := FIGURE.match(line):
-            figures[match[1]] = float(match[2])
-        elif match := LEVELS.match(line):
+    output = run_deck(name, lines, folder)
+    levels = {}
+    for line in output.splitlines():
+        if match := LEVELS.match(line):
             levels[int(match[1])] = dict(zip(("outp", "outn", "xp", "xn"), map(float, match.groups()[1:])))
-    return figures, levels
+    return figures_of(output), levels
 
 
 # ----------------------------------------------------------------------------

@@ -31,6 +31,9 @@ cln outn 0 10p
 * iterations at its last gmin step when cold
 .include $ROOT/benches/parts/filter_nodesets.inc
 .options itl1=500 itl2=500
+* The static cell array never converges from a plain Newton start, so each
+* operating point goes straight to gmin stepping.
+.options noopiter
 
 * input for .ac and .noise only, zero at DC
 iin 0 dacp dc 0 ac 1u
@@ -51,9 +54,15 @@ foreach code 0 6 15
   alterparam trim_code = $code
   reset
 
-  noise v(outp,outn) iin lin 1 100k 100k 1
+  * The spectrum runs from 1 kHz at 10 points a decade, so that point 20
+  * is 100 kHz, where the row reads it. The datasheet plots the spectrum.
+  noise v(outp,outn) iin dec 10 1k 10meg 1
+  * noise leaves its integrated plot current; the spectrum is the one before
+  setplot previous
   let vn = -1
-  let vn = 1e9*onoise_spectrum
+  if abs(frequency[20]/100e3 - 1) < 1e-6
+    let vn = 1e9*onoise_spectrum[20]
+  end
   set vn_text = $&vn
 
   * ---- noise power by group ---------------------------------------------
@@ -87,31 +96,41 @@ foreach code 0 6 15
 
   * ---- three largest groups ---------------------------------------------
   * Each pass reports the largest group left and then removes it.
-  let total = onoise_spectrum^2
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise_code{$code}.txt onoise_spectrum $groups
+  let total = onoise_spectrum[20]^2
+  foreach group $groups
+    * $group[20] would pick a word of the variable, so the vector is copied first
+    let whole = $group
+    let at_$group = whole[20]
+  end
   let rank = 0
   repeat 3
     let rank = rank + 1
     let best = -1
     set largest = none
     foreach group $groups
-      if $group > best
-        let best = $group
+      if at_$group > best
+        let best = at_$group
         set largest = $group
       end
     end
     if best > 0
       let density = 1e9*sqrt(best)
       let share = 100*best/total
-      echo "code $code, largest contributor $&rank: $largest, $&density nV/rtHz, $&share % of the noise power"
-      let $largest = -1
+      echo "code $code, largest contributor $&rank: $largest, $&density nV/rtHz, $&share % of the noise power at 100 kHz"
+      let at_$largest = -1
     end
   end
 
   * ---- alive ------------------------------------------------------------
   * The filter must pass the DAC signal with about its designed gain of 0.49
   * before its noise means anything.
-  ac lin 1 10k 10k
-  let gain = abs(v(outp, outn))/abs(v(dacp, dacn))
+  * The response over the decade to 10 MHz is kept for the datasheet.
+  ac dec 10 10k 10meg
+  wrdata response_code{$code}.txt v(outp, outn) v(dacp, dacn)
+  let gain = abs(v(outp, outn)[0])/abs(v(dacp, dacn)[0])
   echo "code $code: gain $&gain from the DAC nodes at 10 kHz"
   if (gain > 0.3) & (gain < 0.8) & ($vn_text > 0)
     echo "vn_nv = $vn_text"

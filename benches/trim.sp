@@ -55,8 +55,10 @@ cbn outn 0 10p
 .include $ROOT/benches/parts/filter_nodesets.inc
 
 * Newton limits raised: at ss, -40 C the first operating point needs more than
-* the default iterations at the last gmin step.
-.options itl1=500 itl2=500
+* the default iterations at the last gmin step. The static cell array never
+* converges from a plain Newton start, so every operating point goes straight
+* to gmin stepping (noopiter) rather than spend itl1 iterations first.
+.options itl1=500 itl2=500 noopiter
 
 * small-signal drive for the cutoff check, zero in the transient
 iacp 0 dacp dc 0 ac 0.5

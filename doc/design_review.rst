@@ -277,13 +277,14 @@ table.
      - blocks model_cutoff
      - C and G of nodes x and o from an .ac admittance run at each corner and
        code, and Gx and Go in the equations.
-     - the model bench (not built yet, listed in signoff/pending)
+     - ``model`` (cutoff_error_pct, row model_cutoff) at every corner
    * - 25
      - A circuit fault that moves model and transistors together fails no
        model row.
      - blocks the model-moving fault
      - A project row on the model's own cutoff at the returned code.
-     - the model bench (not built yet, listed in signoff/pending)
+     - ``model`` (cutoff_mhz, row model_own_cutoff); planted fault with the
+       8-unit trim segment of Gm3 and Gm4 drawn at 1 unit
    * - 26
      - Benches that probed inside the array would break or silently run the
        schematic once it is extracted, and the register delay of the logic
@@ -305,8 +306,12 @@ table.
      - The CI budget would not hold once the array is extracted.
      - loses the CI aim
      - The configurations run side by side, no record was lengthened, and
-       the planted faults aim at benches of four runs or fewer.
-     - bench minutes and core-minutes in the README
+       the planted faults aim at benches of four runs or fewer. Operating
+       points of the decks with the cell array go straight to gmin
+       stepping, and the array sweeps give up the plain step after 20
+       iterations.
+     - bench minutes and core-minutes in the README; listed in
+       signoff/pending while over
 
 5 From the first landing's CI runs
 ==================================
@@ -343,3 +348,45 @@ listed in the following table.
        capture (codes 9 to 22) saw another filter than the .ac check (code
        9). Gm2 is now two Gm1 cells in parallel.
      - ``trim`` (ratio_error_pct, row trim_ratio)
+
+6 From building the model and the flow
+======================================
+
+Three more findings came while the model, the flow and the last faults were
+built. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - A trim segment drawn at the wrong weight and on at the capture code
+       (code 6) is taken by the trim procedure for a process shift, so the
+       returned code brings the cutoff back near 1 MHz and no cutoff row
+       sees it at tt.
+     - loses truth of the planted fault
+     - The model-moving fault draws a segment that is off at code 6 (T3,
+       8 units) at 1 unit; corners that return code 8 or more see it.
+     - planted fault on row model_own_cutoff
+   * - 32
+     - The logic bench compared the code stream alone; a model whose DC gain
+       was off by a factor of 2 or whose sign was swapped would still pass.
+     - loses truth
+     - The bench runs the logic inside the model and compares the model's
+       settled output for each word with the level that the model's own
+       parameters give, within 0.2% of a code.
+     - ``logic`` (failures, row logic_bench); planted fault with the second
+       error-feedback coefficient 1 in place of 2
+   * - 33
+     - The flow's repair after the clock tree read the constraints without
+       a propagated clock, and the platform's routing tracks missed the
+       cells' pin grid.
+     - blocks flow_setup, flow_hold and flow_route
+     - The constraints are read again with the tree in place before the
+       repair, and the tracks are laid on the cells' grid.
+     - ``flow`` (setup_slack_ns, hold_slack_ns, route_violations)

@@ -1,0 +1,461 @@
+# ============================================================================
+# model.py             Real-number model: parameters, runs and figures
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT    = Path(__file__).resolve().parents[1]
+BINARY  = ROOT / "build" / "model" / "dt_model"
+SOURCES = (
+    "model/dt_model_tb.sv",
+    "model/dt_model.sv",
+    "model/dt_dac_model.sv",
+    "model/dt_biquad_model.sv",
+    "rtl/dt_logic.sv",
+    "rtl/dt_modulator.sv",
+    "rtl/dt_thermometer.sv",
+)
+
+CELLS           = 31
+PARAMETER_NAMES = tuple(f"i{k}" for k in range(CELLS)) + (
+    "rp", "rn", "gm1", "gm2", "gm3", "gm4", "gx", "go", "c1", "c2")
+
+CLOCK_HZ        = 1 / 8.138e-9      # the testbench clock, 8138 ps
+RUN_TIMEOUT_S   = 600
+
+# Step run for the cutoff
+STEP_CODES         = (9, 22)
+STEP_CLOCKS_BEFORE = 1229           # 10 us
+STEP_CLOCKS_AFTER  = 2458           # 20 us
+SETTLED            = 1e-5           # of the step, over the last fifth of each side
+GRID_START_HZ      = 1e3
+GRID_PER_DECADE    = 80
+
+# Tone run for the SFDR
+SFDR_CLOCKS        = 2**16
+SFDR_TONE_BIN      = 53             # 99.4 kHz, odd so that the record holds no shorter period
+SFDR_SETTLE_CLOCKS = 2048
+SFDR_SIGMA         = 0.0025
+SFDR_BAND_HZ       = 1e6
+
+_NUMBER = re.compile(r"[+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?")
+
+# Options of each mode of the testbench, passed as +name=value, and the
+# columns that it writes
+MODES = {
+    "step":  (("code_a", "code_b", "clocks_before", "clocks_after"), ("t", "vo", "vx")),
+    "tone":  (("tone_bin", "clocks", "settle_clocks"), ("vo",)),
+    "level": (("word", "clocks", "settle_clocks"), ("vo",)),
+}
+
+
+class ModelError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def designed_parameters():
+    """Designed values of the macro, not those of any run."""
+    parameters = {f"i{k}": 10e-6 for k in range(CELLS)}
+    parameters.update({
+        "rp":  1e3,
+        "rn":  1e3,
+        "gm1": 100e-6,
+        "gm2": 200e-6,
+        "gm3": 200e-6,
+        "gm4": 200e-6,
+        "gx":  0.0,
+        "go":  5e-6,        # output pair and the board's 100 kOhm per pin
+        "c1":  22.8e-12,
+        "c2":  45.6e-12,
+    })
+    return parameters
+
+
+def _checked(parameters, where):
+    unknown = sorted(set(parameters) - set(PARAMETER_NAMES))
+    if unknown:
+        raise ModelError(f"{where}: unknown parameter {', '.join(unknown)}")
+    missing = [name for name in PARAMETER_NAMES if name not in parameters]
+    if missing:
+        raise ModelError(f"{where}: missing parameter {', '.join(missing)}")
+
+    values = {}
+    for name in PARAMETER_NAMES:
+        try:
+            value = float(parameters[name])
+        except (TypeError, ValueError) as error:
+            raise ModelError(f"{where}: {name} = {parameters[name]!r} is not a number") from error
+        if not math.isfinite(value):
+            raise ModelError(f"{where}: {name} = {value} is not finite")
+        values[name] = value
+    if values["c1"] <= 0 or values["c2"] <= 0:
+        raise ModelError(f"{where}: c1 and c2 must be positive")
+    return values
+
+
+def read_parameters(path):
+    """Parameters from a file of 'name value' lines, '#' starting a comment."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read parameter file {path}: {error.strerror}") from error
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split("#", 1)[0].split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ModelError(f"{path} line {number}: expected 'name value', found {len(fields)} fields")
+        name, value = fields
+        if name not in PARAMETER_NAMES:
+            raise ModelError(f"{path} line {number}: unknown parameter {name}")
+        if name in values:
+            raise ModelError(f"{path} line {number}: {name} given twice")
+        if not _NUMBER.fullmatch(value):
+            raise ModelError(f"{path} line {number}: {name} value '{value}' is no number")
+        values[name] = float(value)
+    return _checked(values, path)
+
+
+def write_parameters(path, parameters, header_lines=()):
+    """Parameter file that dt_model reads; values are written to round-trip exactly."""
+    path = Path(path)
+    values = _checked(parameters, path)
+    lines = []
+    for header in header_lines:
+        if "\n" in header:
+            raise ModelError(f"{path}: header line {header!r} holds a line break")
+        lines.append(f"# {header}".rstrip())
+    lines += [f"{name:<4} {values[name]!r}" for name in PARAMETER_NAMES]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def with_currents(parameters, currents):
+    """Copy of the parameters with the 31 cell currents replaced."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (CELLS,):
+        raise ModelError(f"expected {CELLS} cell currents, got shape {currents.shape}")
+    result = dict(parameters)
+    result.update({f"i{k}": float(current) for k, current in enumerate(currents)})
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Closed forms of the biquad
+# ----------------------------------------------------------------------------
+
+def _coefficients(p):
+    """Numerator and denominator a s^2 + b s + c of the transfer vo / vin."""
+    p = _checked(p, "parameters")
+    damping = p["gm3"] + p["gx"]
+    a = p["c1"] * p["c2"]
+    b = damping * p["c2"] + p["go"] * p["c1"]
+    c = p["gm2"] * p["gm4"] + p["go"] * damping
+    if b <= 0 or c <= 0:
+        raise ModelError(f"the parameters give no stable low pass (s term {b:.3g}, constant term {c:.3g})")
+    return p["gm1"] * p["gm4"], a, b, c
+
+
+def dc_gain(p):
+    numerator, _, _, c = _coefficients(p)
+    return numerator / c
+
+
+def closed_form_response(p, f_hz):
+    numerator, a, b, c = _coefficients(p)
+    s = 2j * math.pi * np.asarray(f_hz, dtype=float)
+    response = numerator / (a * s**2 + b * s + c)
+    return complex(response) if response.ndim == 0 else response
+
+
+def closed_form_cutoff_hz(p):
+    """-3 dB frequency of |H(jw)| against |H(0)|."""
+    _, a, b, c = _coefficients(p)
+
+    # |c - a w^2 + j b w|^2 = 2 c^2 is a quadratic in x = w^2. The form is
+    # chosen by the sign of the middle term to avoid cancellation.
+    middle = b**2 - 2 * a * c
+    root = math.sqrt(middle**2 + 4 * a**2 * c**2)
+    x = 2 * c**2 / (middle + root) if middle >= 0 else (root - middle) / (2 * a**2)
+    return math.sqrt(x) / (2 * math.pi)
+
+
+def closed_form_q(p):
+    _, a, b, c = _coefficients(p)
+    return math.sqrt(a * c) / b
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def binary_path():
+    """The Verilator build of dt_model_tb, refused when missing or stale."""
+    if not BINARY.is_file() or not os.access(BINARY, os.X_OK):
+        raise ModelError(f"{BINARY} is not built, run make model")
+    built = BINARY.stat().st_mtime
+    for source in SOURCES:
+        source_path = ROOT / source
+        if not source_path.is_file():
+            raise ModelError(f"model source {source_path} is missing")
+        if source_path.stat().st_mtime > built:
+            raise ModelError(f"{BINARY} is older than {source}, run make model")
+    return BINARY
+
+
+def _options(mode, options):
+    if mode not in MODES:
+        raise ModelError(f"unknown mode {mode!r}, expected one of {', '.join(MODES)}")
+    names, _ = MODES[mode]
+    unknown = sorted(set(options) - set(names))
+    missing = [name for name in names if name not in options]
+    if unknown or missing:
+        raise ModelError(f"mode {mode} takes exactly the options {', '.join(names)}"
+                         f" (unknown: {', '.join(unknown) or 'none'}, missing: {', '.join(missing) or 'none'})")
+    for name in names:
+        value = options[name]
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+            raise ModelError(f"option {name} = {value!r} is not an integer")
+    return [f"+{name}={int(options[name])}" for name in names]
+
+
+def _expected_rows(mode, options, substeps):
+    if mode == "step":
+        return (options["clocks_before"] + options["clocks_after"]) * substeps
+    return options["clocks"]
+
+
+def _read_output(path, mode, options):
+    _, columns = MODES[mode]
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"the model wrote no output {path}: {error.strerror}") from error
+
+    head = [f"# mode {mode}", f"# columns {' '.join(columns)}"]
+    if lines[:2] != head:
+        raise ModelError(f"{path}: header {lines[:2]} is not {head}")
+    substeps = 1
+    body_start = 2
+    if mode == "step":
+        match = re.fullmatch(r"# substeps (\d+)", lines[2] if len(lines) > 2 else "")
+        if not match:
+            raise ModelError(f"{path}: no substeps line")
+        substeps = int(match[1])
+        body_start = 3
+
+    end = re.fullmatch(r"# end (\d+)", lines[-1]) if len(lines) > body_start else None
+    if end is None:
+        raise ModelError(f"{path}: no end line, the run stopped early")
+    body = lines[body_start:-1]
+    expected = _expected_rows(mode, options, substeps)
+    if int(end[1]) != len(body) or len(body) != expected:
+        raise ModelError(f"{path}: {len(body)} rows, end line says {end[1]}, expected {expected}")
+
+    try:
+        table = np.array([line.split() for line in body], dtype=float)
+    except ValueError as error:
+        raise ModelError(f"{path}: unreadable row ({error})") from error
+    if table.shape != (expected, len(columns)):
+        raise ModelError(f"{path}: table of shape {table.shape}, expected {(expected, len(columns))}")
+    if not np.isfinite(table).all():
+        row = int(np.argwhere(~np.isfinite(table))[0][0])
+        raise ModelError(f"{path}: row {row + 1} is not finite: {body[row]}")
+    return {name: table[:, index].copy() for index, name in enumerate(columns)}
+
+
+def run_model(parameters, workdir, mode, **options):
+    """Run dt_model_tb once and return its columns as arrays, by name.
+
+    Modes and their options (all integers, all required):
+      step   code_a, code_b, clocks_before, clocks_after. The DAC holds
+             code_a, bypassing the modulator, and takes code_b on edge
+             clocks_before. Returns t (s, zero at the step), vo and vx (V,
+             differential) at every sub-step.
+      tone   tone_bin, clocks, settle_clocks. Full-scale sine word of
+             tone_bin periods in clocks, vo once a clock after settling.
+      level  word, clocks, settle_clocks. Constant word, vo once a clock.
+    """
+    plusargs = _options(mode, options)
+    binary = binary_path()
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    parameter_path = workdir / "model.params"
+    output_path = workdir / f"{mode}.txt"
+    log_path = workdir / f"{mode}.log"
+
+    write_parameters(parameter_path, parameters, header_lines=[f"model parameters of the {mode} run"])
+    output_path.unlink(missing_ok=True)
+    command = [str(binary), f"+params={parameter_path}", f"+mode={mode}", f"+out={output_path}", *plusargs]
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"the model ran over {RUN_TIMEOUT_S} s in mode {mode}") from error
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
+        raise ModelError(f"the model exited with status {result.returncode} in mode {mode}:\n{tail}")
+    return _read_output(output_path, mode, options)
+
+
+# ----------------------------------------------------------------------------
+# Cutoff from the model's step
+# ----------------------------------------------------------------------------
+
+def _check_flat(values, step, side):
+    tail = values[-max(len(values) // 5, 1):]
+    spread = float(np.max(np.abs(tail - values[-1])))
+    if spread > SETTLED * abs(step):
+        raise ModelError(f"the step response is not settled {side} the step"
+                         f" ({spread:.3g} V over the last fifth against a {step:.3g} V step)")
+
+
+def _transfer(increments, times, f_hz):
+    """DTFT of the step's increments at each frequency, relative to DC."""
+    f_hz = np.atleast_1d(np.asarray(f_hz, dtype=float))
+    result = np.empty(len(f_hz), dtype=complex)
+    for start in range(0, len(f_hz), 16):
+        chunk = f_hz[start:start + 16]
+        # A sum rather than a matrix product, so that BLAS takes no extra threads
+        result[start:start + 16] = (np.exp(-2j * math.pi * np.outer(chunk, times)) * increments).sum(axis=1)
+    return result / increments.sum()
+
+
+def cutoff_from_step(t, vo):
+    """-3 dB cutoff against DC from a step response, with t = 0 at the step.
+
+    The increments of the sampled step are the impulse response integrated
+    over each sample interval, so their DTFT is the transfer function. The
+    first crossing of 1/sqrt(2) is found on a log grid and then bisected.
+    """
+    t = np.asarray(t, dtype=float)
+    vo = np.asarray(vo, dtype=float)
+    if t.ndim != 1 or t.shape != vo.shape:
+        raise ModelError("t and vo must be 1-D arrays of the same length")
+    if not (np.isfinite(t).all() and np.isfinite(vo).all()):
+        raise ModelError("the step record is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ModelError("the step record's time does not rise")
+    before = t <= 0
+    if before.sum() < 5 or (~before).sum() < 100:
+        raise ModelError("the step record needs samples before and after t = 0")
+
+    first = int(np.count_nonzero(before)) - 1
+    step = vo[-1] - vo[first]
+    if step == 0:
+        raise ModelError("the record holds no step")
+    _check_flat(vo[:first + 1], step, "before")
+    _check_flat(vo[first + 1:], step, "after")
+
+    increments = np.diff(vo[first:])
+    times = t[first + 1:]
+    interval = float(np.min(np.diff(t)))
+    limit = 0.25 / interval
+    if limit <= GRID_START_HZ:
+        raise ModelError(f"sample interval {interval:.3g} s is too long for a cutoff")
+    count = int(math.ceil(math.log10(limit / GRID_START_HZ) * GRID_PER_DECADE)) + 1
+    grid = np.geomspace(GRID_START_HZ, limit, count)
+    gain = np.abs(_transfer(increments, times, grid))
+
+    level = 1 / math.sqrt(2)
+    below = np.flatnonzero(gain < level)
+    if below.size == 0 or below[0] == 0:
+        raise ModelError("no -3 dB crossing between "
+                         f"{GRID_START_HZ:.3g} Hz and {limit:.3g} Hz in the step response")
+    low, high = grid[below[0] - 1], grid[below[0]]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(_transfer(increments, times, middle)[0]) < level:
+            high = middle
+        else:
+            low = middle
+    return math.sqrt(low * high)
+
+
+def model_cutoff_hz(parameters, workdir):
+    """Cutoff of the model's own step from code 9 to code 22."""
+    run = run_model(parameters, workdir, "step", code_a=STEP_CODES[0], code_b=STEP_CODES[1],
+                    clocks_before=STEP_CLOCKS_BEFORE, clocks_after=STEP_CLOCKS_AFTER)
+    return cutoff_from_step(run["t"], run["vo"])
+
+
+# ----------------------------------------------------------------------------
+# SFDR
+# ----------------------------------------------------------------------------
+
+def draw_cell_currents(seed, sigma=SFDR_SIGMA, nominal=10e-6):
+    """31 cell currents, independent and normal about nominal, from one seed."""
+    generator = np.random.default_rng(seed)
+    return nominal * (1 + sigma * generator.standard_normal(CELLS))
+
+
+def sfdr_dbc(samples, clock_hz, tone_bin, band_hz=SFDR_BAND_HZ):
+    """Fundamental against the largest other bin from bin 1 up to band_hz.
+
+    The tone must be coherent, tone_bin whole periods in the record, because
+    no window is applied.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 16:
+        raise ModelError("sfdr_dbc needs a 1-D record of at least 16 samples")
+    if not np.isfinite(samples).all():
+        raise ModelError("the SFDR record is not finite")
+    top = min(int(math.floor(band_hz * len(samples) / clock_hz)), len(samples) // 2)
+    if not 1 <= tone_bin <= top:
+        raise ModelError(f"tone bin {tone_bin} is outside bins 1 to {top} of the band")
+    if top < 2:
+        raise ModelError("the band holds no bin besides the tone")
+
+    spectrum = np.abs(np.fft.rfft(samples))
+    band = spectrum[1:top + 1]
+    fundamental = spectrum[tone_bin]
+    spur = np.delete(band, tone_bin - 1).max()
+    if fundamental == 0 or spur == 0:
+        raise ModelError("the SFDR is undefined (zero tone or zero spur)")
+    return 20 * math.log10(fundamental / spur)
+
+
+def model_sfdr(parameters, workdir, seed):
+    """SFDR of the model with cell currents drawn at SFDR_SIGMA about the
+    mean of the given ones, over SFDR_CLOCKS of a full-scale tone."""
+    nominal = float(np.mean([parameters[f"i{k}"] for k in range(CELLS)]))
+    drawn = with_currents(parameters, draw_cell_currents(seed, nominal=nominal))
+    run = run_model(drawn, workdir, "tone", tone_bin=SFDR_TONE_BIN, clocks=SFDR_CLOCKS,
+                    settle_clocks=SFDR_SETTLE_CLOCKS)
+    return sfdr_dbc(run["vo"], CLOCK_HZ, SFDR_TONE_BIN)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m delta_tune.model",
+                                     description="Write the designed model parameters to a file.")
+    parser.add_argument("output", metavar="PARAMS")
+    arguments = parser.parse_args(argv)
+    try:
+        write_parameters(arguments.output, designed_parameters(),
+                         header_lines=["Designed parameters of dt_model, written by python3 -m delta_tune.model"])
+    except (ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

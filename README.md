@@ -204,11 +204,24 @@ prints `signoff/pending`, runs `signoff run` on every configuration in
 `signoff/` side by side, and then `make test`. `make layout` draws the array,
 and `make crossings` runs the crossing corners of section 2.
 
+The other views have their own targets:
+
+| Command | What it does |
+|---|---|
+| `make model` | builds the real-number model (`model/`, around the RTL) with Verilator |
+| `make model-sfdr-sweep` | runs the model's SFDR over seeds 1 to 200 and writes `doc/model_sfdr_sweep.txt` (a long run, outside CI) |
+| `make flow` | runs the stock OpenROAD flow on the modulator and decoder into `build/flow` |
+| `make datasheet-plots` | draws the datasheet's curves in `doc/` from the run folders of a `signoff run` (`RUNS=` names another) |
+
+The datasheet is `doc/datasheet.md`.
+
 ## 5 Tools
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
 ngspice 45 with XSPICE d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Verilator, GNU make and Python 3.11, with the IHP SG13G2 kit under `PDK_ROOT`.
+Verilator, Yosys, OpenROAD and OpenSTA, GNU make and Python 3.11, with the
+IHP SG13G2 kit under `PDK_ROOT` and OpenROAD-flow-scripts' flow folder under
+`FLOW_HOME`.
 `signoff run` judges every row of the locked limits at every corner. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending`.
@@ -223,8 +236,11 @@ The folders are the following.
 | `spice/` | levels above the leaf cells: unit cell, array (its LVS schematic), DAC, biquad, logic wrapper, macro |
 | `layout/` | the Magic script of the drawn array |
 | `rtl/` | modulator and thermometer decoder (SystemVerilog) |
+| `model/` | real-number model of the DAC and biquad around the RTL (SystemVerilog, Verilator) |
+| `flow/` | configuration and constraints of the stock OpenROAD flow for the logic |
+| `scripts/` | build and bench scripts, plot scripts |
 | `benches/` | ngspice decks and command benches, one for each row, and their shared parts |
-| `delta_tune/` | trim procedure (Python) |
+| `delta_tune/` | trim procedure, model driver and shared bench helpers (Python) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite, its capture files and the planted faults |
-| `doc/` | design review, failure log, plots |
+| `doc/` | datasheet, design review, failure log, plots, the model SFDR sweep |

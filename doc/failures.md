@@ -84,3 +84,17 @@ Each entry is a failure met while the design was built, with its cause and the f
 | `let a = x > y` printed nothing | It is output redirection in ngspice, not a comparison | `gt` and `lt` |
 | Alive guards written with `let` vectors printed nothing | The next analysis's plot cannot see them | Control variables hold the guard |
 | The whole-macro step read a 5% small step at tt | The reset code (16) for the first clocks moved the output 7 mV before the step | The step is taken from the settled quarter-scale level of the trimmed block |
+
+## 6 Model, flow and run time
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Each operating point of a deck with the static cell array took about 40 s, and the model bench 8.8 minutes at tt | Raised to 500 for the last gmin step when cold, itl1 also let the plain Newton start, which never converges with the array, run 500 iterations first | `.options noopiter` in every deck that solves the array's operating point: gmin stepping at once, itl1 still 500 for its last step. The block's operating point took 28 s in place of 53 s (four runs side by side), and the model bench 4.8 minutes at tt with the same figures |
+| The array's DC sweep still took 117 s a run with four runs side by side | Each point spent itl2 plain iterations and then itl1 more before gmin stepping | `noopiter` and `itl2=20` in the sweep decks: 70 s, currents within 2 ppm of the old sweep's |
+| The model bench repeated the trim bench's levels and cutoff after the capture | It ran the whole trim deck | It runs the trim deck only up to the returned code, and its own block deck after that |
+| The noise spectrum run printed no figure | `noise` leaves its integrated plot current, and `$group[20]` picks a word of a list variable, not a vector element | `setplot previous` after `noise`; the vector is copied before it is indexed |
+| The first model-moving fault (the 4-unit segment of Gm3 and Gm4 drawn at 8 units) was not caught at tt | The capture is made at code 6, where that segment is on, so the trim procedure took the extra weight for a process shift and returned code 4, where the cutoff came back to about 0.99 MHz | The fault draws the 8-unit segment wrong: that segment is off at code 6, so the capture and the returned code are those of the sound circuit, and only corners that return code 8 or more see it |
+| Drawn at 4 units, the 8-unit segment moved the model's own cutoff at ss_cold (code 9) only to 0.945 MHz, 0.5% past the limit | The cutoff follows about the square root of Gm4, and Gm2 does not move, so 4 of 23 units moved it by 6.5% | The segment is drawn at 1 unit, 7 units short |
+| The clock nets broke the kit's fanout limit of 8 after the clock tree (from the comments of `flow/config.mk`) | The tree's root drove 16 leaf buffers 100 um apart | Leaves of 8 registers at most and a buffer every 50 um (CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE) |
+| Routes missed the standard cells' pins (from the comments of `flow/tracks.tcl`) | The platform's tracks (0.48 um on Metal1 and Metal3) are not on the cells' 0.48 by 0.42 um pin grid | Every lower layer laid on that grid by the flow's MAKE_TRACKS hook |
+| Routes laid before the fill crossed the decap cells' Metal1 (from the comments of `flow/config.mk`) | The fill step placed decap cells over finished routes | Fill with the bare fill cells alone |
