@@ -14,8 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from delta_tune.benchdeck import (  # noqa: E402
-    ROOT, BenchError, array_drawn, deck_body, inner_errors, netlist_cells, run_deck, figures_of,
-    trim_code, without_cells)
+    ROOT, BenchError, bench_cells, deck_body, figures_of, run_deck, trim_code)
 
 LEVELS = re.compile(r"^block level at code (\d+): outp (\S+) outn (\S+) xp (\S+) xn (\S+)\s*$")
 
@@ -171,12 +170,7 @@ def main():
     process = os.environ.get("SIGNOFF_PROCESS", corner.split("_")[0])
     supply = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
 
-    cells = netlist_cells(netlist)
-    skipped = set()
-    if array_drawn():
-        if "dt_array" not in cells:
-            raise BenchError(f"{netlist} holds no .subckt dt_array: name dt_array in the bench's cell list")
-        skipped = {(ROOT / name).resolve() for name in ARRAY_FILES}
+    cells, skipped = bench_cells(netlist)
 
     # block capture and trim at this corner
     capture, levels = run("capture", deck_body(ROOT / "benches/trim.sp", cells, skipped), work / "capture")

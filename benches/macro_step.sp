@@ -72,6 +72,10 @@ cbn outn 0 10p
 * checks them against the thermometer lines from the waveforms.
 .include $ROOT/benches/parts/latch_outputs.inc
 
+* The KLU solver: at tt the run took 15.6 minutes in place of 18.9, with the
+* same figures to 1e-4 of each.
+.options klu
+
 .control
 set num_threads=1
 set xtrtol=7

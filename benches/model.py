@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from delta_tune import model  # noqa: E402
 from delta_tune.benchdeck import (  # noqa: E402
-    ROOT, BenchError, array_drawn, deck_body, figures_of, netlist_cells, run_deck, trim_code)
+    ROOT, BenchError, bench_cells, deck_body, figures_of, run_deck, trim_code)
 
 NODE = re.compile(r"^node (\w+) = (\S+)\s*$")
 NODES = ("dacp", "dacn", "xp", "xn", "outp", "outn", "cmx", "cmo", "gm_vbp", "gm_vbn")
@@ -154,12 +154,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
-    cells = netlist_cells(netlist)
-    skipped = set()
-    if array_drawn():
-        if "dt_array" not in cells:
-            raise BenchError(f"{netlist} holds no .subckt dt_array: name dt_array in the bench's cell list")
-        skipped = {(ROOT / name).resolve() for name in ("spice/dt_array.spice", "spice/dt_unit.spice")}
+    cells, skipped = bench_cells(netlist)
 
     # block capture and trim at this corner
     capture = figures_of(run_deck("capture", capture_only(deck_body(ROOT / "benches/trim.sp", cells, skipped)),

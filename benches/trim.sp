@@ -71,7 +71,10 @@ set wr_vecnames
 option reltol=1e-3
 
 * ---- capture at the nominal code --------------------------------------
-tran 1n 3.2u
+* Steps of up to 5 ns: the 1 ns of the print step alone held the run to
+* 3200 points. At ss_cold the fitted cutoff moved by 0.02% and the code not
+* at all, in 55 s in place of 135 s.
+tran 1n 3.2u 0 5n
 wrdata capture.txt v(outp) v(outn)
 let supply = v(vdda)[0]
 set supply = "$&supply"

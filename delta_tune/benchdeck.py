@@ -55,6 +55,20 @@ def netlist_cells(path):
             if (match := SUBCKT.match(line))}
 
 
+def bench_cells(netlist):
+    """Cells of the sign-off netlist, and the schematic files of the array that a deck must not include.
+
+    Once the array is drawn, the netlist must hold its extraction, and the
+    decks never inline its schematic.
+    """
+    cells = netlist_cells(netlist)
+    if not array_drawn():
+        return cells, set()
+    if "dt_array" not in cells:
+        raise BenchError(f"{netlist} holds no .subckt dt_array: name dt_array in the bench's cell list")
+    return cells, {(ROOT / name).resolve() for name in ARRAY_FILES}
+
+
 def expand(lines, skipped=()):
     """Project includes inlined, with $ROOT set, as sign-off does for plain decks."""
     result = []

@@ -117,7 +117,7 @@ def plot_step(runs, out):
         axis.plot((time - STEP_AT_S) * 1e6, (outp - outn) * 1e3, linewidth=0.9, label=corner)
     axis.set_xlabel("time after the word step (us)")
     axis.set_ylabel("OUTP - OUTN (mV)")
-    finish(figure, axis, out / "step_corners.png", "Whole macro, word 0x4000 to 0xC000, schematic with drawn array")
+    finish(figure, axis, out / "step_corners.png", "Whole macro, word 0x4000 to 0xC000, extracted array")
 
 
 def plot_response(runs, out):
@@ -154,8 +154,7 @@ def plot_noise(runs, out):
     axis.axvline(100e3, color="grey", linewidth=0.5)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    finish(figure, axis, out / "noise_spectrum.png",
-           f"Differential output noise, DAC static at mid code, trim code {NOMINAL_CODE}, .noise")
+    finish(figure, axis, out / "noise_spectrum.png", f"Output noise, DAC at mid code, trim code {NOMINAL_CODE}, .noise")
 
 
 def plot_trim_law(runs, out):

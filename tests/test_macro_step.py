@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import macro_step  # noqa: E402
-from macro_step import BenchError  # noqa: E402
+from delta_tune import benchdeck  # noqa: E402
+from delta_tune.benchdeck import BenchError  # noqa: E402
 
 TCLK = 8.138e-9
 
@@ -25,12 +26,12 @@ TCLK = 8.138e-9
 @pytest.mark.parametrize("value", [-1, 16, 6.5, None, math.nan])
 def test_trim_code_refused(value):
     with pytest.raises(BenchError, match="not an integer from 0 to 15"):
-        macro_step.trim_code(value)
+        benchdeck.trim_code(value)
 
 
 @pytest.mark.parametrize("value, code", [(0, 0), (6.0, 6), (15, 15)])
 def test_trim_code_accepted(value, code):
-    assert macro_step.trim_code(value) == code
+    assert benchdeck.trim_code(value) == code
 
 
 def test_inner_errors_found():
@@ -41,12 +42,12 @@ def test_inner_errors_found():
         "Error: measure  settled_at  when(WHEN) : out of interval",
         "trim_code = 6",
     ])
-    assert len(macro_step.inner_errors(log)) == 2
+    assert len(benchdeck.inner_errors(log)) == 2
 
 
 def test_clean_log_has_no_errors():
     log = "Note: Starting dynamic gmin stepping\nsettle_us = 1.08\nWarning: redefinition of .subckt sg13g2_buf_8, ignored\n"
-    assert macro_step.inner_errors(log) == []
+    assert benchdeck.inner_errors(log) == []
 
 
 # ----------------------------------------------------------------------------
@@ -69,14 +70,23 @@ def test_drawn_array_needs_the_netlist(tmp_path, monkeypatch):
     netlist.write_text(".subckt dt_latch D CLK Q QB VDDA VSSA\n.ends\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(macro_step, "array_drawn", lambda: True)
+    monkeypatch.setattr(benchdeck, "array_drawn", lambda: True)
     with pytest.raises(BenchError, match="no .subckt dt_array"):
         macro_step.main()
 
 
+def test_drawn_array_replaces_its_schematic(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dt_array D0 CLK OUTP OUTN VDDA VSSA\n.ends\n")
+    monkeypatch.setattr(benchdeck, "array_drawn", lambda: True)
+    cells, skipped = benchdeck.bench_cells(netlist)
+    assert "dt_array" in cells
+    assert skipped == {(ROOT / "spice/dt_array.spice").resolve(), (ROOT / "spice/dt_unit.spice").resolve()}
+
+
 def test_cells_of_the_netlist_are_dropped():
     lines = [".subckt dt_array D0 CLK", "xu0 D0 CLK dt_unit", ".ends dt_array", "xdac d0 clk dt_dac"]
-    assert macro_step.without_cells(lines, {"dt_array"}) == ["xdac d0 clk dt_dac"]
+    assert benchdeck.without_cells(lines, {"dt_array"}) == ["xdac d0 clk dt_dac"]
 
 
 # ----------------------------------------------------------------------------
