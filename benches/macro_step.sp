@@ -72,8 +72,10 @@ cbn outn 0 10p
 * checks them against the thermometer lines from the waveforms.
 .include $ROOT/benches/parts/latch_outputs.inc
 
-* The KLU solver: at tt the run took 15.6 minutes in place of 18.9, with the
-* same figures to 1e-4 of each.
+* The KLU solver: at tt, in a trial with steps of up to 2 ns, the run took
+* 15.6 minutes in place of 18.9, with the same figures to 1e-4 of each. The
+* 2 ns steps themselves saved no time and moved the hold margin by 14 ps, so
+* the steps stay at 1 ns.
 .options klu
 
 .control

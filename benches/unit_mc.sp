@@ -71,9 +71,9 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 * longer exists, so every point ends in gmin stepping. Go there at once
 * (noopiter) and after 20 iterations of the plain step (itl2): the currents
 * move by about 2 ppm against the default limits, in under 60% of the time.
-* The KLU solver takes another 18% off; on a mismatch sample at 125 C the
-* sigma moved from 0.10759% to 0.10761%.
-.options noopiter itl2=20 klu
+* The KLU solver was tried: 18% faster on a sample at 125 C, but at -40 C its
+* gmin stepping met singular matrices and most runs never ended.
+.options noopiter itl2=20
 
 .control
 set num_threads=1
