@@ -28,14 +28,20 @@ pair's limit does.
 
 The following table is the `spec` table of the `signoff run` of
 `signoff/delta_tune.toml` made by `.ci/run` on a clean clone of commit
-db11404. "Worst" is the worst value over the corners, samples and points
+aada287. "Worst" is the worst value over the corners, samples and points
 that the row covers. The last column says what was simulated. Every bench that
-holds the DAC (unit_mc, trim, noise, cm_loop, startup, headroom, power and the
-whole-macro step) simulates the extracted array (Magic, capacitance only)
-inside otherwise schematic blocks. The unit bench runs one unit cell from its
-schematic with estimated local wire loads, and the HD3 bench runs the filter
-alone. signoff calls every row "met on the schematic" because the bias, core
-and filter have no layout.
+holds the DAC (unit_mc, trim, noise, cm_loop, startup, headroom, power, the
+whole-macro step and the model bench) simulates the extracted array (Magic,
+capacitance only) inside otherwise schematic blocks. The unit bench runs one
+unit cell from its schematic with estimated local wire loads, and the HD3
+bench runs the filter alone. signoff calls those rows "met on the schematic"
+because the bias, core and filter have no layout. The model rows come from
+the real-number model (model_cutoff compares it with the transistors at the
+same corner and code), the logic rows from the RTL in Icarus Verilog inside
+the model, and the flow rows from the routed logic of the stock OpenROAD
+flow, timed by OpenSTA with the flow's extracted parasitics at its slow and
+fast Liberty corners (printed under tt, because the flow does not take the
+analog corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,24 +55,25 @@ and filter have no layout.
 | whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1254 | us | ss_cold | 1.0327 | 1.1254 | met on the schematic |
 | settled differential output step for the same word step | at least 0.08 | 0.10295 | V | ff_cold | 0.10295 | 0.12657 | met on the schematic |
 | analog supply power at mid code with the clock running, from a transient | at most 2 | 1.4351 | mW | tt | 1.4351 | 1.4351 | met on the schematic |
-| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 |  | % |  |  |  | not measured |
-| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 |  | dBc |  |  |  | not measured (stretch) |
+| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.2862 | % | ss_hot | 0.97148 | 1.2862 | met on the schematic |
+| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 71.169 | dBc | tt | 71.169 | 71.169 | missed (stretch) |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| setup slack at 122.88 MHz with a 5% derate, printed for the slow and the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack with a 5% derate, printed for the slow and the fast corner | at least 0 |  | ns |  |  |  | not measured |
-| detailed-route DRC and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| setup slack at 122.88 MHz with a 5% derate, printed for the slow and the fast corner | at least 0 | 2.0567 | ns | tt | 2.0567 | 3.2024 | met |
+| hold slack with a 5% derate, printed for the slow and the fast corner | at least 0 | 0.1027 | ns | tt | 0.1027 | 0.3142 | met |
+| detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | switch gate crossing above VSSA on every transition of a unit cell | at most 0.15 | 0.0058079 | V | ff_cold | 0.0034447 | 0.0058079 | met on the schematic |
 | highest voltage of the switch common node of a unit cell | at most 0.71 | 0.62944 | V | ss_cold | 0.53907 | 0.62944 | met on the schematic |
 | saturation margin of the cell's current source at the worst point of the transient | at least 0 | 38.032 | mV | ss_cold | 38.032 | 46.163 | met on the schematic |
 | saturation margin of the cell's cascode at the worst point of the transient | at least 0 | 46.811 | mV | ss_hot | 46.811 | 411.69 | met on the schematic |
-| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 6 |  | tt sample 1 | 6 | 6 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.045792 | % | tt sample 1 | 0.033384 | 0.045792 | met on the schematic |
+| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 1 |  | ff_cold sample 1 | 1 | 11 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.40208 | % | ss_hot sample 4 | -0.24724 | 0.40208 | met on the schematic |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0098094 | % | ss_hot | 2.8264e-06 | 0.0098094 | met on the schematic |
 | output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.608 | mV | ss_hot | -10.608 | -1.9019 | met on the schematic |
+| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 1.0206 | MHz | ff_cold | 1.0079 | 1.0206 | met on the schematic |
 | whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.28193 | % | ss_cold | 0.062366 | 0.28193 | met on the schematic |
-| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.43835 | % | ss_cold | 0.0058097 | 0.43835 | met on the schematic |
-| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 175.4 | ps | ff_cold | 175.4 | 423.67 | met on the schematic |
+| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.43835 | % | ss_cold | 0.005801 | 0.43835 | met on the schematic |
+| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 175.4 | ps | ff_cold | 175.4 | 423.69 | met on the schematic |
 | clocks on which the 31 latch outputs differ from the code they must show, just before each rising and each falling edge, through the whole step run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 10.748 | mV | ff_cold temp=125 vdd=1.32 | 10.748 | 71.99 | met on the schematic |
 | saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 32.288 | mV | ff_cold temp=125 vdd=1.08 | 32.288 | 260 | met on the schematic |
@@ -80,55 +87,68 @@ results in the same CI run are the following.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| unit current mismatch sigma(I)/I over the 31 cells of the drawn and extracted array, each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14906 | % | tt temp=-40 vdd=1.08, mean of 10 samples | 0.11186 | 0.14906 | met |
+| unit current mismatch sigma(I)/I over the 31 cells of the drawn and extracted array, each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14906 | % | tt temp=-40 vdd=1.08, mean of 10 samples | 0.11184 | 0.14906 | met |
 
 The noise figure is an estimate from `.noise` with every cell static at mid
 code, because ngspice has no periodic noise analysis and its devices are
 silent in transient. It is printed at trim codes 0, 6 and 15. HD3, a stretch
-row, is missed at ss_cold (-41.7 dBc), where the Gm1 pair's current falls to
-30% of its mean over the tone. Extraction is capacitance only, so the DC rows
-on the extracted array see no wire resistance. The layout script's comment
-gives the worst VDDA drop between two sites, from the kit's sheet resistances,
-as 31 uV with the port fed at its middle and 39 uV fed at both ends (the plan
-allows 0.1 mV, or 0.08% of a unit current).
+row, is missed at ss_cold, where the Gm1 pair's current falls to 30% of its
+mean over the tone. The model's SFDR, a stretch row, is missed at its fixed
+seed; the datasheet gives its yield over 200 seeds. Extraction is capacitance
+only, so the DC rows on the extracted array see no wire resistance. The layout
+script's comment gives the worst VDDA drop between two sites, from the kit's
+sheet resistances, as 31 uV with the port fed at its middle and 39 uV fed at
+both ends (the plan allows 0.1 mV, or 0.08% of a unit current).
 
-Two things changed after that run. The noise bench at ss_cold reached one of
-its operating points only through ngspice's transient fallback (signoff noted
-it). It now starts from the filter nodesets of the trim bench, and a run of it
-at the four corners after that change (`signoff sim`, not a CI run) gave the
-same figures with no fallback. The rows trim_code and trim_ratio were judged at
-tt alone in that run, because a row with samples and no corners runs at the
-typical corner. They now name all four corners. The same run's trim logs at
-the other corners give codes 1 to 11 and ratio errors from -0.20 to +0.42%.
+All four planted faults were caught in the same run: the start-up sense device
+drawn at a tenth of its width (row startup_release), the second error-feedback
+coefficient 1 in place of 2 (row logic_bench), the 8-unit trim segment of Gm3
+and Gm4 drawn at 1 unit (row model_own_cutoff) and the array's dummies left
+floating (LVS of `signoff/dt_array.toml`).
 
-Figures not yet met, and parts not yet built, are listed in `signoff/pending`,
-which CI prints. The model, the flow of the modulator through OpenROAD, two of
-the four planted faults and the datasheet are not built yet.
+That CI run did not pass. `signoff run signoff/delta_tune.toml` ended in
+SIGNOFF FAIL for one reason alone: the two missed stretch rows were listed in
+`signoff/pending` under their row keys, and signoff refuses a pending row under
+which nothing fails, which is always so for a stretch row. They are now listed
+under keys of their own, and CI has not been run again since that change.
+`signoff/dt_array.toml` and `signoff/crossing.toml` passed.
+
+Figures not yet met are listed in `signoff/pending`, which CI prints. The
+datasheet, `doc/datasheet.md`, gives every row with its figure, its corner and
+its source, the main curves, and the trim procedure for the tester.
 
 ### 1.1 Run time
 
-The same CI run took 41 minutes of wall time on 8 cores and 229
+The same CI run took 47 minutes of wall time on 8 cores and 279
 core-minutes of user time (`time bash .ci/run`), against a budget of 200
 core-minutes, which lets a machine with 2 cores finish inside the 120-minute
-limit of CI. The run is over that budget by 29 core-minutes, which is listed
-in `signoff/pending` with its causes. The three configurations run side by side. The bench run times are
-the following, in wall-clock minutes, while the runs shared the 8 cores.
+limit of CI. The run is over that budget, and over the 45 minutes of wall time
+allowed on 8 cores, which is listed in `signoff/pending` with its causes and
+the two attempts made. The three
+configurations run side by side. The bench run times are the following, in
+wall-clock minutes while the runs shared the 8 cores, from the dates of each
+run's files. The planted faults took 576 s of wall time in
+`signoff/delta_tune.toml` and 14 s in `signoff/dt_array.toml`, as signoff
+printed.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| cm_loop (delta_tune) | 4 | 3.2 | 7.2 |
-| filter_hd3 (delta_tune) | 4 | 0.7 | 2.6 |
-| headroom (delta_tune) | 16 | 2.8 | 14.6 |
-| logic (delta_tune) | 1 | 0.1 | 0.1 |
-| macro_step (delta_tune) | 4 | 20.4 | 72.0 |
-| noise (delta_tune) | 4 | 2.4 | 5.9 |
-| power (delta_tune) | 1 | 2.4 | 2.4 |
-| startup (delta_tune) | 4 | 1.1 | 4.0 |
-| trim (delta_tune) | 16 | 6.7 | 84.0 |
-| unit (delta_tune) | 4 | 0.2 | 0.7 |
-| unit_mc (delta_tune) | 20 | 4.1 | 53.6 |
-| array_mc (dt_array) | 20 | 3.9 | 53.1 |
-| headroom (crossing) | 1 | 0.4 | 0.4 |
+| cm_loop (delta_tune) | 4 | 4.1 | 10.1 |
+| filter_hd3 (delta_tune) | 4 | 1.3 | 4.6 |
+| flow (delta_tune) | 1 | 4.0 | 4.0 |
+| headroom (delta_tune) | 16 | 2.6 | 18.9 |
+| logic (delta_tune) | 1 | 0.7 | 0.7 |
+| macro_step (delta_tune) | 4 | 19.0 | 70.4 |
+| model (delta_tune) | 4 | 5.8 | 17.1 |
+| model_sfdr (delta_tune) | 4 | 0.0 | 0.0 |
+| noise (delta_tune) | 4 | 4.5 | 13.7 |
+| power (delta_tune) | 1 | 3.0 | 3.0 |
+| startup (delta_tune) | 4 | 1.4 | 5.3 |
+| trim (delta_tune) | 16 | 4.7 | 50.7 |
+| unit (delta_tune) | 4 | 0.3 | 1.3 |
+| unit_mc (delta_tune) | 20 | 4.4 | 58.8 |
+| array_mc (dt_array) | 20 | 4.3 | 59.0 |
+| headroom (crossing) | 1 | 1.7 | 1.7 |
 
 ## 2 Crossings of the ranges
 
