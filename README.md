@@ -211,7 +211,9 @@ which builds the netlists, the co-simulation library and the array's GDS,
 runs the `macro_step` bench at tt (block capture, trim procedure, then the
 whole macro stepped from 0x4000 to 0xC000 with the extracted array), and writes
 `build/step_tt.png`. The committed copy, `doc/step_tt.png`, was made by
-`scripts/plot_step.py` from the tt run of the CI run named in section 1.
+`scripts/plot_step.py` from the tt run of the CI run of commit db11404, an
+earlier run than the one of section 1; the datasheet's `doc/step_corners.png`
+holds the step at all four corners from the run of section 1.
 
 ![Whole-macro step at tt](doc/step_tt.png)
 

@@ -289,4 +289,4 @@ against the project's 1%, and the Gm2 to Gm4 pairs keep 4.0 mV. At ss, -40 C
 with low passives, the cm_loop bench reaches its operating point at trim
 code 15 only through ngspice's transient fallback (63.0 degrees of phase
 margin there). Both figures come from the crossing runs of commit da65184
-described in the README, on the schematic with the extracted array.
+described in the README (section 2 there says what they simulated).
