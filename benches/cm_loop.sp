@@ -33,11 +33,15 @@ ipx 0 cmxamp dc 0 ac 0
 vpo cmosink cmoamp dc 0 ac 0
 ipo 0 cmoamp dc 0 ac 0
 
-* Node x and both amplifier outputs near their levels. Without these the
-* operating point failed gmin and source stepping at ss, -40 C and fell
-* back to a transient start.
-.nodeset v(xf.xp)=0.3 v(xf.xn)=0.3 v(xf.xref)=0.3
-.nodeset v(cmxamp)=0.3 v(cmxsink)=0.3 v(cmoamp)=0.3 v(cmosink)=0.3
+* Pins, node x, its reference and both amplifier outputs near their levels,
+* as in the filter's nodesets of the block benches (those of the array are in
+* front.inc). Without any, the operating point failed gmin and source stepping
+* at ss, -40 C and fell back to a transient start; with these at 0.3 V it
+* went through gmin stepping at every op, and from these levels a plain
+* Newton start converges (52 iterations at ss_cold).
+.nodeset v(dacp)=0.17 v(dacn)=0.17 v(outp)=0.29 v(outn)=0.29
+.nodeset v(xf.xp)=0.345 v(xf.xn)=0.345 v(xf.xref)=0.355 v(xf.xdio)=0.325
+.nodeset v(cmxamp)=0.325 v(cmxsink)=0.325 v(cmoamp)=0.325 v(cmosink)=0.325
 
 .control
 set num_threads=1

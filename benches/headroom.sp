@@ -4,7 +4,7 @@
 * Models and parameters
 * ============================================================================
 * Margin is |vds| - |vdss| of the model's own saturation voltage, so a
-* negative figure is a device in triode. The DAC holds code 1 and then code 30,
+* negative figure is a device in triode. The DAC holds code 30 and then code 1,
 * the two ends that the modulator can reach. Only the segments that the trim
 * code switches on are judged; the others carry no current.
 .lib cornerMOSlv.lib mos_tt
@@ -12,7 +12,7 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
 .param trim_code=6
-.param dac_code=16
+.param dac_code=30
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
 .include $ROOT/benches/parts/front.inc
@@ -27,13 +27,10 @@ rln outn 0 100k
 clp outp 0 10p
 cln outn 0 10p
 
-* starting levels of the filter; the op needs more than the default
-* iterations at its last gmin step when cold
+* starting levels of the filter (those of the array are in front.inc); the
+* op needs more than the default iterations at its last gmin step when cold
 .include $ROOT/benches/parts/filter_nodesets.inc
 .options itl1=500 itl2=500
-* The static cell array never converges from a plain Newton start, so each
-* operating point goes straight to gmin stepping.
-.options noopiter
 
 .control
 set num_threads=1
@@ -62,22 +59,13 @@ set high_end = 0
 set low_end = 0
 
 * ---- both ends of the DAC range ---------------------------------------------
-* The lines are stepped by alter from the operating point at mid code, because
-* a fresh operating point at code 30 failed gmin and source stepping at ss,
-* -40 C and fell back to a transient start.
-op
-let supply = v(vdda)
-set supply = "$&supply"
-setplot $results
+* The deck starts at code 30. Code 1 is then set by alterparam, so that the
+* lines and the start levels of the array's logic nets follow it, and its
+* operating point starts afresh.
 foreach code 30 1
-  let line = 0
-  repeat 31
-    if line lt $code
-      alter vd$&line dc = $supply
-    else
-      alter vd$&line dc = 0
-    end
-    let line = line + 1
+  if $code = 1
+    alterparam dac_code = 1
+    reset
   end
   op
   let vd = v(outp) - v(outn)

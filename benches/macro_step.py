@@ -67,6 +67,14 @@ def logic_delay_ps(process):
 # Decks
 # ----------------------------------------------------------------------------
 
+def with_block_levels(lines):
+    """The trim bench with its block levels at codes 9 and 22 switched on."""
+    result = ["set block_levels = 1" if line.strip() == "set block_levels = 0" else line for line in lines]
+    if result == lines:
+        raise BenchError("the trim bench has no block_levels switch to set")
+    return result
+
+
 def run(name, lines, folder):
     output = run_deck(name, lines, folder)
     levels = {}
@@ -173,7 +181,8 @@ def main():
     cells, skipped = bench_cells(netlist)
 
     # block capture and trim at this corner
-    capture, levels = run("capture", deck_body(ROOT / "benches/trim.sp", cells, skipped), work / "capture")
+    capture, levels = run("capture", with_block_levels(deck_body(ROOT / "benches/trim.sp", cells, skipped)),
+                          work / "capture")
     code = trim_code(capture.get("trim_code"))
     if sorted(levels) != [9, 22]:
         raise BenchError(f"the block capture gave levels at codes {sorted(levels)}, not at 9 and 22")

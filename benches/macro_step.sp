@@ -72,11 +72,23 @@ cbn outn 0 10p
 * checks them against the thermometer lines from the waveforms.
 .include $ROOT/benches/parts/latch_outputs.inc
 
+* The other nets of the array start at the levels of start_code with the clock
+* high (its latch outputs by .ic above), and the rest of the macro as in the
+* block benches.
+.param array_code = {start_code}
+.param array_clock = 1
+.include $ROOT/benches/parts/macro_nodesets.inc
+
 * The KLU solver: at tt, in a trial with steps of up to 2 ns, the run took
 * 15.6 minutes in place of 18.9, with the same figures to 1e-4 of each. The
 * 2 ns steps themselves saved no time and moved the hold margin by 14 ps, so
 * the steps stay at 1 ns.
-.options klu
+*
+* Trapezoidal integration in place of the configuration's gear: over the first
+* 400 ns at tt it took 9760 Newton iterations in place of 12452 (2438 accepted
+* steps against 2945) and 22% less time, and moved the output by at most
+* 0.033 mV, 0.03% of the step.
+.options klu method=trap
 
 .control
 set num_threads=1

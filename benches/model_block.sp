@@ -49,13 +49,16 @@ rbn outn 0 100k
 cbn outn 0 10p
 
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
-.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5 v(vcmx)=0.24 v(vcmo)=0.28
 .include $ROOT/benches/parts/filter_nodesets.inc
 
-* As in the trim bench: more iterations at the last gmin step when cold, and
-* straight to gmin stepping, because the static cell array never converges
-* from a plain Newton start.
-.options itl1=500 itl2=500 noopiter
+* As in the trim bench: the array's logic nets start at the levels of the
+* code that the lines hold, with the clock low, and a plain Newton start
+* converges from there; more iterations at the last gmin step when cold.
+.param array_code = {code_from}
+.param array_clock = 0
+.include $ROOT/benches/parts/array_nodesets.inc
+.options itl1=500 itl2=500
 
 * ============================================================================
 * Small-signal drives

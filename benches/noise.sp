@@ -27,13 +27,10 @@ rln outn 0 100k
 clp outp 0 10p
 cln outn 0 10p
 
-* starting levels of the filter; the op needs more than the default
-* iterations at its last gmin step when cold
+* starting levels of the filter (those of the array are in front.inc); the
+* op needs more than the default iterations at its last gmin step when cold
 .include $ROOT/benches/parts/filter_nodesets.inc
 .options itl1=500 itl2=500
-* The static cell array never converges from a plain Newton start, so each
-* operating point goes straight to gmin stepping.
-.options noopiter
 
 * input for .ac and .noise only, zero at DC
 iin 0 dacp dc 0 ac 1u

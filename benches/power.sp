@@ -58,6 +58,12 @@ cbp outp 0 10p
 rbn outn 0 100k
 cbn outn 0 10p
 
+* Start levels. At the operating point the logic's outputs are all low and
+* the clock is low, so every latch passes code 0.
+.param array_code = 0
+.param array_clock = 0
+.include $ROOT/benches/parts/macro_nodesets.inc
+
 .control
 set num_threads=1
 set xtrtol=7

@@ -45,10 +45,14 @@ clp outp 0 10p
 cln outn 0 10p
 
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
-.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5 v(vcmx)=0.24 v(vcmo)=0.28
 
 * The design operating point failed every stepping method at ss_cold without
-* the bias nodesets; the larger limits are kept as a second guard.
+* the bias nodesets; the larger limits are kept as a second guard. The filter
+* starts at its levels as in the block benches (the array's logic nets are
+* set in ramped_code.inc); without them the op at ss_cold went through gmin
+* stepping.
+.include $ROOT/benches/parts/filter_nodesets.inc
 .options itl1=500 itl2=300
 
 .control

@@ -51,14 +51,18 @@ rbn outn 0 100k
 cbn outn 0 10p
 
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
-.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5 v(vcmx)=0.24 v(vcmo)=0.28
 .include $ROOT/benches/parts/filter_nodesets.inc
 
-* Newton limits raised: at ss, -40 C the first operating point needs more than
-* the default iterations at the last gmin step. The static cell array never
-* converges from a plain Newton start, so every operating point goes straight
-* to gmin stepping (noopiter) rather than spend itl1 iterations first.
-.options itl1=500 itl2=500 noopiter
+* The cell array's logic nets start at the levels of the code that the lines
+* hold at the operating point, with the clock low. From there a plain Newton
+* start converges (26 iterations at tt, against 1271 of gmin stepping without
+* them). Newton limits raised: at ss, -40 C the first operating point needed
+* more than the default iterations at the last gmin step.
+.param array_code = {code_from}
+.param array_clock = 0
+.include $ROOT/benches/parts/array_nodesets.inc
+.options itl1=500 itl2=500
 
 * small-signal drive for the cutoff check, zero in the transient
 iacp 0 dacp dc 0 ac 0.5
@@ -68,6 +72,8 @@ iacn 0 dacn dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The level at code 22 serves the whole-macro step alone, which sets this to 1.
+set block_levels = 0
 option reltol=1e-3
 
 * ---- capture at the nominal code --------------------------------------
@@ -98,19 +104,17 @@ end
 
 * ---- block levels and cutoff at the returned code ---------------------
 * The levels at codes 9 and 22 are plain words, read by the whole-macro step.
-* The trim code and then the lines are moved by alter, and each operating
-* point starts from the last one. A fresh start after alterparam and reset
-* failed gmin and source stepping at ss, -40 C and fell back to a transient
-* start.
+* The trim code, the lines and the start levels of the array and the filter
+* follow their parameters, so each is set by alterparam and the circuit is
+* built again (the run keeps its sample's mismatch). An op after moving the
+* trim code by alter left the filter's segment sources at the nominal code's
+* start levels, and one after moving the lines left 13 cells at their old
+* state; at ss, -40 C each then failed 500 Newton iterations and went through
+* gmin stepping.
 if valid = 1
-  let level0 = $supply*(returned - 2*floor(returned/2))
-  let level1 = $supply*(floor(returned/2) - 2*floor(returned/4))
-  let level2 = $supply*(floor(returned/4) - 2*floor(returned/8))
-  let level3 = $supply*(floor(returned/8) - 2*floor(returned/16))
-  alter vtr0 dc = $&level0
-  alter vtr1 dc = $&level1
-  alter vtr2 dc = $&level2
-  alter vtr3 dc = $&level3
+  set returned_code = "$&returned"
+  alterparam trim_code = $returned_code
+  reset
   op
   let outp_9 = v(outp)
   let outn_9 = v(outn)
@@ -129,15 +133,18 @@ if valid = 1
   echo "ratio_error_pct = $&ratio_error"
 
   * lines 9 to 21 high from the start: code 22
-  foreach line 9 10 11 12 13 14 15 16 17 18 19 20 21
-    alter @vt{$line}[pwl] = [ 0 $supply 1 $supply ]
+  if $block_levels = 1
+    alterparam code_from = 22
+    alterparam code_to = 22
+    alterparam array_code = 22
+    reset
+    op
+    let outp_22 = v(outp)
+    let outn_22 = v(outn)
+    let xp_22 = v(xf.xb.xp)
+    let xn_22 = v(xf.xb.xn)
+    echo "block level at code 22: outp $&outp_22 outn $&outn_22 xp $&xp_22 xn $&xn_22"
   end
-  op
-  let outp_22 = v(outp)
-  let outn_22 = v(outn)
-  let xp_22 = v(xf.xb.xp)
-  let xn_22 = v(xf.xb.xn)
-  echo "block level at code 22: outp $&outp_22 outn $&outn_22 xp $&xp_22 xn $&xn_22"
 end
 .endc
 .end

@@ -307,9 +307,11 @@ table.
      - loses the CI aim
      - The configurations run side by side, no record was lengthened, and
        the planted faults aim at benches of four runs or fewer. Operating
-       points of the decks with the cell array go straight to gmin
-       stepping, and the array sweeps give up the plain step after 20
-       iterations.
+       points start from nodesets on the array's logic nets at the code
+       that the lines hold, on the bias, filter and loop nets, and converge
+       from a plain Newton start; the array sweeps give up the plain step
+       after 20 iterations; the whole-macro step integrates by the
+       trapezoidal rule.
      - bench minutes and core-minutes in the README; listed in
        signoff/pending while over
 
@@ -333,9 +335,10 @@ listed in the following table.
        the trim bench, the block capture of the step bench and cm_loop.
      - loses truth
      - Nodesets of the filter in one parts file, each trim segment's source
-       started at the level that its trim bit selects. The trim bench moves
-       its trim and line sources by ``alter`` from the previous solution
-       instead of a fresh start after ``reset``.
+       started at the level that its trim bit selects, and of the array's
+       logic nets at the code that the lines hold. A bench that moves the
+       code or the trim code sets it by ``alterparam`` and ``reset``, so
+       that the start levels follow it.
      - no fallback note in the sign-off log
    * - 30
      - The designed trim ratio (14 + code)/20 missed by 2.3 to 3.0% at

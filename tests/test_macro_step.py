@@ -174,3 +174,20 @@ def test_timing_file_needs_every_column(tmp_path):
         macro_step.read_timing(path)
     np.savetxt(path, np.column_stack([time, clock, lines, latches]), header="time clk", comments="")
     assert [part.shape[-1] for part in macro_step.read_timing(path)[2:]] == [31, 31]
+
+
+# ----------------------------------------------------------------------------
+# Block levels of the trim bench
+# ----------------------------------------------------------------------------
+
+def test_block_levels_switched_on_in_the_trim_bench():
+    lines = (ROOT / "benches/trim.sp").read_text().splitlines()
+    switched = macro_step.with_block_levels(lines)
+    assert "set block_levels = 1" in switched
+    assert "set block_levels = 0" not in switched
+    assert len(switched) == len(lines)
+
+
+def test_block_levels_switch_missing():
+    with pytest.raises(BenchError, match="no block_levels switch"):
+        macro_step.with_block_levels(["* a deck", "set num_threads=1"])

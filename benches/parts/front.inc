@@ -15,7 +15,7 @@ xcore gm_vbp gm_vbn vdda 0 dt_gmcore
 * Without these the operating point failed gmin and source stepping at ss,
 * -40 C and fell back to a transient start.
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
-.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5
+.nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5 v(vcmx)=0.24 v(vcmo)=0.28
 
 * static thermometer code, clock low so that every latch is transparent
 vclk clk 0 0
@@ -84,6 +84,11 @@ rd30 d30_src d30 1k
 xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
 + clk dacp dacn vbp vbc vdda 0 dt_dac
+
+* start levels of the array's logic nets at this code, clock low
+.param array_code = {dac_code}
+.param array_clock = 0
+.include $ROOT/benches/parts/array_nodesets.inc
 
 * static trim code
 .include $ROOT/benches/parts/trim_code.inc

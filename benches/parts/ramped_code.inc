@@ -73,6 +73,11 @@ xdac d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30
 + clk dacp dacn vbp vbc vdd_dac 0 dt_dac
 
+* start levels of the array's logic nets at this code, clock low
+.param array_code = {dac_code}
+.param array_clock = 0
+.include $ROOT/benches/parts/array_nodesets.inc
+
 vtr0 tr0_src 0     dc {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))} pwl(0 0 {t_ramp} {vdd*(floor(trim_code/1) - 2*floor(trim_code/2))})
 rtr0 tr0_src trim0 1k
 vtr1 tr1_src 0     dc {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))} pwl(0 0 {t_ramp} {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))})

@@ -281,12 +281,10 @@ nothing; each is listed in `signoff/pending`.
 | HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 dBc | -41.7 dBc | ss_cold | the constant-gm core runs low at ss and -40 C, and the Gm1 pair's current falls to 30% of its mean over the tone; the headroom rows still hold every device in saturation at DAC codes 1 and 30 |
 | model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 dBc | 71.17 dBc | fixed seed | without dynamic element matching the mismatch of the cells sets the spurs; over 200 seeds the yield is 68.0 % (136 of 200) (section 6) |
 
-Two cases outside the signed-off corners are open too. At ff, 1.08 V and
+One case outside the signed-off corners is open too. At ff, 1.08 V and
 125 C with high resistors and capacitors (a crossing of the specification's
 ranges, run by `make crossings` outside CI) the common-mode loops run out of
 range: node x sits 35 mV below its reference, the trim ratio error is +1.36%
-against the project's 1%, and the Gm2 to Gm4 pairs keep 4.0 mV. At ss, -40 C
-with low passives, the cm_loop bench reaches its operating point at trim
-code 15 only through ngspice's transient fallback (63.0 degrees of phase
-margin there). Both figures come from the crossing runs of commit da65184
-described in the README (section 2 there says what they simulated).
+against the project's 1%, and the Gm2 to Gm4 pairs keep 4.0 mV. The figures
+come from the crossing runs of commit da65184 described in the README (section
+2 there says what they simulated).
