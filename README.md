@@ -28,7 +28,7 @@ pair's limit does.
 
 The following table is the `spec` table of the `signoff run` of
 `signoff/delta_tune.toml` made by `.ci/run` on a clean clone of commit
-aada287. "Worst" is the worst value over the corners, samples and points
+4e0ce11. "Worst" is the worst value over the corners, samples and points
 that the row covers. The last column says what was simulated. Every bench that
 holds the DAC (unit_mc, trim, noise, cm_loop, startup, headroom, power, the
 whole-macro step and the model bench) simulates the extracted array (Magic,
@@ -51,11 +51,11 @@ analog corners).
 | phase margin of each common-mode loop | at least 55 | 60.721 | deg | ff_cold | 60.721 | 104.26 | met on the schematic |
 | HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -41.716 | dBc | ss_cold | -53.322 | -41.716 | missed on the schematic (stretch) |
 | each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99614 | 1.0166 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0584 | us | tt | 1.0584 | 1.0584 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1254 | us | ss_cold | 1.0327 | 1.1254 | met on the schematic |
-| settled differential output step for the same word step | at least 0.08 | 0.10295 | V | ff_cold | 0.10295 | 0.12657 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0501 | us | tt | 1.0501 | 1.0501 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1146 | us | ss_cold | 1.0289 | 1.1146 | met on the schematic |
+| settled differential output step for the same word step | at least 0.08 | 0.10292 | V | ff_cold | 0.10292 | 0.12649 | met on the schematic |
 | analog supply power at mid code with the clock running, from a transient | at most 2 | 1.4351 | mW | tt | 1.4351 | 1.4351 | met on the schematic |
-| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.2862 | % | ss_hot | 0.97148 | 1.2862 | met on the schematic |
+| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.2862 | % | ss_hot | 0.97149 | 1.2862 | met on the schematic |
 | model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 71.169 | dBc | tt | 71.169 | 71.169 | missed (stretch) |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -67,13 +67,13 @@ analog corners).
 | saturation margin of the cell's current source at the worst point of the transient | at least 0 | 38.032 | mV | ss_cold | 38.032 | 46.163 | met on the schematic |
 | saturation margin of the cell's cascode at the worst point of the transient | at least 0 | 46.811 | mV | ss_hot | 46.811 | 411.69 | met on the schematic |
 | code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 1 |  | ff_cold sample 1 | 1 | 11 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.40208 | % | ss_hot sample 4 | -0.24724 | 0.40208 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.4011 | % | ss_hot sample 4 | -0.24724 | 0.4011 | met on the schematic |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0098094 | % | ss_hot | 2.8264e-06 | 0.0098094 | met on the schematic |
-| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.608 | mV | ss_hot | -10.608 | -1.9019 | met on the schematic |
+| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.609 | mV | ss_hot | -10.609 | -1.9017 | met on the schematic |
 | model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 1.0206 | MHz | ff_cold | 1.0079 | 1.0206 | met on the schematic |
-| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.28193 | % | ss_cold | 0.062366 | 0.28193 | met on the schematic |
-| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.43835 | % | ss_cold | 0.005801 | 0.43835 | met on the schematic |
-| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 175.4 | ps | ff_cold | 175.4 | 423.69 | met on the schematic |
+| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.42744 | % | ss_cold | 0.086111 | 0.42744 | met on the schematic |
+| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.35722 | % | ss_cold | 0.0070328 | 0.35722 | met on the schematic |
+| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 197.31 | ps | ff_cold | 197.31 | 407.76 | met on the schematic |
 | clocks on which the 31 latch outputs differ from the code they must show, just before each rising and each falling edge, through the whole step run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 10.748 | mV | ff_cold temp=125 vdd=1.32 | 10.748 | 71.99 | met on the schematic |
 | saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 32.288 | mV | ff_cold temp=125 vdd=1.08 | 32.288 | 260 | met on the schematic |
@@ -106,12 +106,18 @@ coefficient 1 in place of 2 (row logic_bench), the 8-unit trim segment of Gm3
 and Gm4 drawn at 1 unit (row model_own_cutoff) and the array's dummies left
 floating (LVS of `signoff/dt_array.toml`).
 
-That CI run did not pass. `signoff run signoff/delta_tune.toml` ended in
-SIGNOFF FAIL for one reason alone: the two missed stretch rows were listed in
-`signoff/pending` under their row keys, and signoff refuses a pending row under
-which nothing fails, which is always so for a stretch row. They are now listed
-under keys of their own, and CI has not been run again since that change.
-`signoff/dt_array.toml` and `signoff/crossing.toml` passed.
+That CI run passed: `signoff run` ended in SIGNOFF PASS for
+`signoff/delta_tune.toml`, `signoff/dt_array.toml` and `signoff/crossing.toml`,
+and `make test` passed. The commit after it changes only the README, the
+datasheet, its plots and `signoff/pending` (the rows that this run closed), and
+CI was not run again on it. Against the CI run of commit aada287, which the
+earlier datasheet quoted, the whole-macro step now integrates by the
+trapezoidal rule, and its rows moved: the settling times by up to 1.0% (1.1254
+to 1.1146 us at ss_cold), the final level from 0.28 to 0.43% of the step, the
+level before the step from 0.44 to 0.36%, and the hold margin at ff_cold from
+175 to 197 ps. Of the other rows, trim_ratio moved from 0.40208 to 0.4011% at
+ss_hot, sample 4 (its operating point at the returned code now starts from
+that code's nodesets), and the rest by 0.01% or less.
 
 Figures not yet met are listed in `signoff/pending`, which CI prints. The
 datasheet, `doc/datasheet.md`, gives every row with its figure, its corner and
@@ -119,36 +125,45 @@ its source, the main curves, and the trim procedure for the tester.
 
 ### 1.1 Run time
 
-The same CI run took 47 minutes of wall time on 8 cores and 279
-core-minutes of user time (`time bash .ci/run`), against a budget of 200
-core-minutes, which lets a machine with 2 cores finish inside the 120-minute
-limit of CI. The run is over that budget, and over the 45 minutes of wall time
-allowed on 8 cores, which is listed in `signoff/pending` with its causes and
-the two attempts made. The three
-configurations run side by side. The bench run times are the following, in
-wall-clock minutes while the runs shared the 8 cores, from the dates of each
-run's files. The planted faults took 576 s of wall time in
-`signoff/delta_tune.toml` and 14 s in `signoff/dt_array.toml`, as signoff
+The same CI run took 31 minutes of wall time on 8 cores and 191
+core-minutes of user time (`time bash .ci/run`: real 30m54s, user 190m51s),
+within the budget of 200 core-minutes that lets a machine with 2 cores finish
+inside the 120-minute limit of CI, and within the 45 minutes of wall time
+allowed on 8 cores. The margin on the core-minutes is 5%: the whole-macro step
+at four corners and the 40 array sweeps of the two mismatch rows take more than
+half of them. The three configurations run side by side. The bench run times
+are the following, in wall-clock minutes while the runs shared the 8 cores,
+from the dates of each run's files. The planted faults took 279 s of wall time
+in `signoff/delta_tune.toml` and 12 s in `signoff/dt_array.toml`, as signoff
 printed.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| cm_loop (delta_tune) | 4 | 4.1 | 10.1 |
-| filter_hd3 (delta_tune) | 4 | 1.3 | 4.6 |
-| flow (delta_tune) | 1 | 4.0 | 4.0 |
-| headroom (delta_tune) | 16 | 2.6 | 18.9 |
-| logic (delta_tune) | 1 | 0.7 | 0.7 |
-| macro_step (delta_tune) | 4 | 19.0 | 70.4 |
-| model (delta_tune) | 4 | 5.8 | 17.1 |
-| model_sfdr (delta_tune) | 4 | 0.0 | 0.0 |
-| noise (delta_tune) | 4 | 4.5 | 13.7 |
-| power (delta_tune) | 1 | 3.0 | 3.0 |
-| startup (delta_tune) | 4 | 1.4 | 5.3 |
-| trim (delta_tune) | 16 | 4.7 | 50.7 |
-| unit (delta_tune) | 4 | 0.3 | 1.3 |
-| unit_mc (delta_tune) | 20 | 4.4 | 58.8 |
-| array_mc (dt_array) | 20 | 4.3 | 59.0 |
-| headroom (crossing) | 1 | 1.7 | 1.7 |
+| cm_loop (delta_tune) | 4 | 2.5 | 8.5 |
+| filter_hd3 (delta_tune) | 4 | 1.3 | 4.7 |
+| flow (delta_tune) | 1 | 3.6 | 3.6 |
+| headroom (delta_tune) | 16 | 0.4 | 4.9 |
+| logic (delta_tune) | 1 | 0.8 | 0.8 |
+| macro_step (delta_tune) | 4 | 13.3 | 52.3 |
+| model (delta_tune) | 4 | 2.9 | 10.4 |
+| model_sfdr (delta_tune) | 4 | 0.0 | 0.1 |
+| noise (delta_tune) | 4 | 1.7 | 6.4 |
+| power (delta_tune) | 1 | 3.4 | 3.4 |
+| startup (delta_tune) | 4 | 1.2 | 4.4 |
+| trim (delta_tune) | 16 | 1.9 | 21.4 |
+| unit (delta_tune) | 4 | 0.3 | 1.0 |
+| unit_mc (delta_tune) | 20 | 4.3 | 56.6 |
+| array_mc (dt_array) | 20 | 4.2 | 57.3 |
+| headroom (crossing) | 1 | 0.8 | 0.8 |
+
+The run before it, of commit aada287, took 47 minutes and 279 core-minutes.
+Three changes brought the time down, each recorded in `doc/failures.md`:
+every operating point with the cell array now starts from nodesets on the
+array's logic nets at the code that the lines hold (and on VCMX, VCMO and the
+loop nets) and converges from a plain Newton start in place of gmin stepping;
+a bench that moves the code or the trim code sets it by `alterparam` and
+`reset`, so that the start levels follow; and the whole-macro step integrates
+by the trapezoidal rule.
 
 ## 2 Crossings of the ranges
 

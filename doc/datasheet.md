@@ -66,7 +66,7 @@ each corner (the headroom rows), and the mismatch rows at 1.08 V and -40 and
 
 Every row of the specification with its limit and its figure, from the
 `signoff run` of `signoff/delta_tune.toml` and `signoff/dt_array.toml` made by
-`.ci/run` on a clean clone of commit aada287. "Worst" is the worst value over
+`.ci/run` on a clean clone of commit 4e0ce11. "Worst" is the worst value over
 the corners, samples and points that the row covers, and "Where" names the
 corner (and sample or supply and temperature) of that value. The status says
 what was simulated: "met on the schematic" is a transistor-level run of the
@@ -86,11 +86,11 @@ and fast Liberty corners (section 7).
 | phase margin of each common-mode loop | at least 55 | 60.721 | deg | ff_cold | 60.721 | 104.26 | met on the schematic |
 | HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -41.716 | dBc | ss_cold | -53.322 | -41.716 | missed on the schematic (stretch) |
 | each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99614 | 1.0166 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0584 | us | tt | 1.0584 | 1.0584 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1254 | us | ss_cold | 1.0327 | 1.1254 | met on the schematic |
-| settled differential output step for the same word step | at least 0.08 | 0.10295 | V | ff_cold | 0.10295 | 0.12657 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0501 | us | tt | 1.0501 | 1.0501 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1146 | us | ss_cold | 1.0289 | 1.1146 | met on the schematic |
+| settled differential output step for the same word step | at least 0.08 | 0.10292 | V | ff_cold | 0.10292 | 0.12649 | met on the schematic |
 | analog supply power at mid code with the clock running, from a transient | at most 2 | 1.4351 | mW | tt | 1.4351 | 1.4351 | met on the schematic |
-| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.2862 | % | ss_hot | 0.97148 | 1.2862 | met on the schematic |
+| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.2862 | % | ss_hot | 0.97149 | 1.2862 | met on the schematic |
 | model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 71.169 | dBc | tt | 71.169 | 71.169 | missed (stretch) |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -102,13 +102,13 @@ and fast Liberty corners (section 7).
 | saturation margin of the cell's current source at the worst point of the transient | at least 0 | 38.032 | mV | ss_cold | 38.032 | 46.163 | met on the schematic |
 | saturation margin of the cell's cascode at the worst point of the transient | at least 0 | 46.811 | mV | ss_hot | 46.811 | 411.69 | met on the schematic |
 | code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 1 |  | ff_cold sample 1 | 1 | 11 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.40208 | % | ss_hot sample 4 | -0.24724 | 0.40208 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.4011 | % | ss_hot sample 4 | -0.24724 | 0.4011 | met on the schematic |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0098094 | % | ss_hot | 2.8264e-06 | 0.0098094 | met on the schematic |
-| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.608 | mV | ss_hot | -10.608 | -1.9019 | met on the schematic |
+| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.609 | mV | ss_hot | -10.609 | -1.9017 | met on the schematic |
 | model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 1.0206 | MHz | ff_cold | 1.0079 | 1.0206 | met on the schematic |
-| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.28193 | % | ss_cold | 0.062366 | 0.28193 | met on the schematic |
-| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.43835 | % | ss_cold | 0.005801 | 0.43835 | met on the schematic |
-| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 175.4 | ps | ff_cold | 175.4 | 423.69 | met on the schematic |
+| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.42744 | % | ss_cold | 0.086111 | 0.42744 | met on the schematic |
+| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.35722 | % | ss_cold | 0.0070328 | 0.35722 | met on the schematic |
+| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 197.31 | ps | ff_cold | 197.31 | 407.76 | met on the schematic |
 | clocks on which the 31 latch outputs differ from the code they must show, just before each rising and each falling edge, through the whole step run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 10.748 | mV | ff_cold temp=125 vdd=1.32 | 10.748 | 71.99 | met on the schematic |
 | saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 32.288 | mV | ff_cold temp=125 vdd=1.08 | 32.288 | 260 | met on the schematic |
@@ -126,7 +126,7 @@ The drawn array's own row, from the same run:
 ## 5 Curves
 
 The curves were drawn by `scripts/plot_datasheet.py` (`make
-datasheet-plots`) from the run folders of the CI run of commit aada287, except the layout, which
+datasheet-plots`) from the run folders of the CI run of commit 4e0ce11, except the layout, which
 `scripts/plot_layout.py` drew from the GDS of `make layout`.
 
 ![Whole-macro step at the corners](step_corners.png)
@@ -179,7 +179,8 @@ block at 1 MHz gives C and G of nodes x and o (C = Im Y / w, G = Re Y). The
 model's -3 dB cutoff is then compared with the transistors' `.ac` cutoff at
 the same corner and code (row model_cutoff).
 
-The parameters that the `model` bench made in the CI run of commit aada287,
+The parameters that the `model` bench made in the CI run of commit 4e0ce11
+(the same to the digits shown as in the run of commit aada287),
 one block run each at each corner (Gm is the current into one node per
 differential volt, as in the equations; the mean cell current is that of the
 31 cells, which the model takes one by one):
@@ -213,7 +214,7 @@ takes them through synthesis, placement, clock tree and routing on the kit's
 standard cells at 8.138 ns with a 5% derate, at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners.
 
-In the CI run of commit aada287 (the `flow` bench), OpenSTA on the routed
+In the CI run of commit 4e0ce11 (the `flow` bench), OpenSTA on the routed
 netlist with the flow's extracted parasitics gives:
 
 | Liberty corner | Setup slack (ns) | Hold slack (ns) | Slew, capacitance or fanout violations |
@@ -267,7 +268,7 @@ never reaches 90% of its step, the fit does not converge or leaves more than 3% 
 from 0 to 15 still predicts a cutoff more than 4% from 1 MHz. Such a part
 cannot be trimmed into its cutoff limit.
 
-In the CI run of commit aada287, the procedure returned these codes from
+In the CI run of commit 4e0ce11, the procedure returned these codes from
 the block captures of four mismatch samples at each corner (the `trim` bench):
 tt 6, 6, 6, 6; ss_hot 11, 10, 10, 11; ss_cold 9, 8, 8, 9; ff_cold 1, 1, 1, 2.
 
