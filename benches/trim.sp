@@ -82,8 +82,6 @@ option reltol=1e-3
 * at all, in 55 s in place of 135 s.
 tran 1n 3.2u 0 5n
 wrdata capture.txt v(outp) v(outn)
-let supply = v(vdda)[0]
-set supply = "$&supply"
 shell PYTHONPATH=$ROOT python3 -m delta_tune.spicetrim capture.txt --code 6 --capture capture.csv --raw code.raw
 
 * ---- returned code ----------------------------------------------------

@@ -129,9 +129,11 @@ The same CI run took 31 minutes of wall time on 8 cores and 191
 core-minutes of user time (`time bash .ci/run`: real 30m54s, user 190m51s),
 within the budget of 200 core-minutes that lets a machine with 2 cores finish
 inside the 120-minute limit of CI, and within the 45 minutes of wall time
-allowed on 8 cores. The margin on the core-minutes is 5%: the whole-macro step
-at four corners and the 40 array sweeps of the two mismatch rows take more than
-half of them. The three configurations run side by side. The bench run times
+allowed on 8 cores. The margin on the core-minutes is 5%. The whole-macro step
+at four corners and the 40 array sweeps of the two mismatch rows take the
+largest share: about 86 core-minutes, estimated from single runs made while
+the benches were changed (about 13.5 core-minutes a corner of the step, 0.8 a
+sweep), not measured in the CI run. The three configurations run side by side. The bench run times
 are the following, in wall-clock minutes while the runs shared the 8 cores,
 from the dates of each run's files. The planted faults took 279 s of wall time
 in `signoff/delta_tune.toml` and 12 s in `signoff/dt_array.toml`, as signoff
@@ -186,7 +188,8 @@ are the following.
 (1) At trim code 15 the operating point converged only through ngspice's
 transient fallback in that run. After the start levels of the array's logic
 nets, VCMX, VCMO and the loop nets went into the benches, cm_loop was run
-again at this crossing alone (`signoff sim`, the circuit unchanged): every
+again at this crossing alone (`signoff sim`, with the benches of commit
+4e0ce11 and the circuit unchanged): every
 operating point converged from its plain Newton start, with no gmin stepping
 and no fallback, and the lowest phase margin was 63.008 degrees.
 
