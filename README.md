@@ -133,7 +133,12 @@ allowed on 8 cores. The margin on the core-minutes is 5%. The whole-macro step
 at four corners and the 40 array sweeps of the two mismatch rows take the
 largest share: about 86 core-minutes, estimated from single runs made while
 the benches were changed (about 13.5 core-minutes a corner of the step, 0.8 a
-sweep), not measured in the CI run. The three configurations run side by side. The bench run times
+sweep), not measured in the CI run.
+
+A second CI run, on a clean clone of commit 40b535e (which takes an unused
+variable out of the trim bench and changes docs), passed with the same figure
+in every row of both tables and took 29.5 minutes of wall time and 177
+core-minutes (real 29m31s, user 176m55s); the planted faults took 288 s. The three configurations run side by side. The bench run times
 are the following, in wall-clock minutes while the runs shared the 8 cores,
 from the dates of each run's files. The planted faults took 279 s of wall time
 in `signoff/delta_tune.toml` and 12 s in `signoff/dt_array.toml`, as signoff
