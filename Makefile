@@ -3,7 +3,7 @@
 # ============================================================================
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS    := dt_latch dt_driver dt_source dt_bias dt_gm dt_gm1 dt_cmamp dt_gmcore
+CELLS    := dt_latch dt_driver dt_source dt_bias dt_gm dt_gm1 dt_gm2 dt_cmamp dt_gmcore
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON   ?= python3
 

@@ -33,8 +33,8 @@ XBIAS IREF VBPC VBC VCMX VCMO VDDA VSSA dt_bias
 * swings each side from 5 mV to 305 mV.
 IDP VDDA INP dc 155u sin(155u 150u 100k 0 0 0)
 IDN VDDA INN dc 155u sin(155u 150u 100k 0 0 180)
-XRP INP VSSA VSSA rppd w=2e-6 l=7.44e-6 m=1 b=0 ; 1k DAC load
-XRN INN VSSA VSSA rppd w=2e-6 l=7.44e-6 m=1 b=0 ; 1k DAC load
+XRP INP VSSA VSSA rppd w=2e-6 l=7.7e-6 m=1 b=0 ; 1k DAC load, as in dt_dac
+XRN INN VSSA VSSA rppd w=2e-6 l=7.7e-6 m=1 b=0 ; 1k DAC load, as in dt_dac
 
 * ---- filter, bias core and board load -----------------------------
 XCORE VBP VBN VDDA VSSA dt_gmcore
@@ -53,9 +53,21 @@ set num_threads=1
 let h1 = -1
 let span = 0
 let hd3 = 1
+let least_share = -1
 
 * ---- four whole periods after 20 us of settling ------------------
+* The pair halves of the always-on segment of the first Gm1 cell are saved,
+* because every unit of every segment carries the same current.
+save v(outp) v(outn) @n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[ids] @n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[ids]
 tran 10n 60u 20u 10n
+let half_p = abs(@n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[ids])
+let half_n = abs(@n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[ids])
+let least_p = vecmin(half_p)/mean(half_p)
+let least_n = vecmin(half_n)/mean(half_n)
+let least_share = 100*least_p
+if least_n < least_p
+  let least_share = 100*least_n
+end
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 let npts = length(vd)
@@ -79,6 +91,7 @@ if (span > 39.9e-6) & (span < 40.1e-6) & (h1 > 1e-3)
 end
 if hd3 < 0
   echo "hd3_dbc = $&hd3"
+  echo "gm1_least_half_pct = $&least_share"
 end
 .endc
 .end

@@ -40,10 +40,10 @@ set num_threads=1
 * figure that it counts in: 0 tails, 1 Gm1 pair (gates on the DAC), 2 fixed
 * sinks on node x (Gm1 to Gm3), 3 loop sinks, 4 pairs of Gm2 to Gm4, 5 fixed
 * sinks on the output (Gm4).
-set stages = ( xg1  xg1  xg1  xg1  xg2  xg2  xg2  xg2  xg2b xg2b xg2b xg2b )
-set kinds  = ( mt   mp   mf   ml   mt   mp   mf   ml   mt   mp   mf   ml   )
-set models = ( pmos pmos nmos nmos pmos pmos nmos nmos pmos pmos nmos nmos )
-set groups = ( 0    1    2    3    0    4    2    3    0    4    2    3    )
+set stages = ( xg1  xg1  xg1  xg1  xg1b xg1b xg1b xg1b xg2  xg2  xg2  xg2  xg2b xg2b xg2b xg2b )
+set kinds  = ( mt   mp   mf   ml   mt   mp   mf   ml   mt   mp   mf   ml   mt   mp   mf   ml   )
+set models = ( pmos pmos nmos nmos pmos pmos nmos nmos pmos pmos nmos nmos pmos pmos nmos nmos )
+set groups = ( 0    1    2    3    0    1    2    3    0    4    2    3    0    4    2    3    )
 set stages = ( $stages xg3  xg3  xg3  xg3  xg4  xg4  xg4  xg4 )
 set kinds  = ( $kinds  mt   mp   mf   ml   mt   mp   mf   ml  )
 set models = ( $models pmos pmos nmos nmos pmos pmos nmos nmos )
@@ -83,7 +83,7 @@ foreach code 30 1
   setplot $results
 
   let entry = 0
-  repeat 20
+  repeat 24
     let entry = entry + 1
     set stage = $stages[$&entry]
     set kind = $kinds[$&entry]

@@ -34,22 +34,23 @@ vcmo cmo 0 {node_cmo}
 * source whose current is the transconductor's.
 vsweep sweep 0 0
 
-* Gm1, from the DAC to node x
+* Gm1, from the DAC to node x, as two cells into the same held outputs
 bi1p i1p 0 v = {node_dacp} + v(sweep)/2
 bi1n i1n 0 v = {node_dacn} - v(sweep)/2
 vo1p o1p 0 {node_xp}
 vo1n o1n 0 {node_xn}
-xg1 i1p i1n o1p o1n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm1
+xg1  i1p i1n o1p o1n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm1
+xg1b i1p i1n o1p o1n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm1
 
-* Gm2, from the output back to node x, as two Gm1 cells
+* Gm2, from the output back to node x, as two cells
 bi2p i2p 0 v = {node_outn} + v(sweep)/2
 bi2n i2n 0 v = {node_outp} - v(sweep)/2
 vo2p o2p 0 {node_xp}
 vo2n o2n 0 {node_xn}
-xg2  i2p i2n o2p o2n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm1
+xg2  i2p i2n o2p o2n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm2
 vo2bp o2bp 0 {node_xp}
 vo2bn o2bn 0 {node_xn}
-xg2b i2p i2n o2bp o2bn trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm1
+xg2b i2p i2n o2bp o2bn trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm2
 
 * Gm3, node x onto itself
 bi3p i3p 0 v = {node_xn} + v(sweep)/2
@@ -58,12 +59,12 @@ vo3p o3p 0 {node_xp}
 vo3n o3n 0 {node_xn}
 xg3 i3p i3n o3p o3n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmx vdda 0 dt_gm
 
-* Gm4, node x to the output, sinks driven by the output loop
+* Gm4, node x to the output, its loop half driven by the output loop
 bi4p i4p 0 v = {node_xp} + v(sweep)/2
 bi4n i4n 0 v = {node_xn} - v(sweep)/2
 vo4p o4p 0 {node_outp}
 vo4n o4n 0 {node_outn}
-xg4 i4p i4n o4p o4n trim0 trim1 trim2 trim3 gm_vbp cmo cmo vdda 0 dt_gm
+xg4 i4p i4n o4p o4n trim0 trim1 trim2 trim3 gm_vbp gm_vbn cmo vdda 0 dt_gm
 
 .options itl1=500 itl2=500
 

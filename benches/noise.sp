@@ -39,28 +39,43 @@ iin 0 dacp dc 0 ac 1u
 set num_threads=1
 
 * ---- noise groups -------------------------------------------------------
-set stages = ( 1 2 2b 3 4 )
+set stages = ( 1 1b 2 2b 3 4 )
 set segments = ( 14 8 4 2 1 )
 set groups = ( )
 foreach stage $stages
   set groups = ( $groups gm{$stage}_pair gm{$stage}_tails gm{$stage}_resistors gm{$stage}_fixed_sinks gm{$stage}_loop_sinks )
 end
-set groups = ( $groups x_cm_amplifier out_cm_amplifier bias_core dac_loads )
+set groups = ( $groups x_cm_amplifier out_cm_amplifier x_reference bias_core dac_loads )
 
 foreach code 0 6 15
   alterparam trim_code = $code
   reset
 
-  * The spectrum runs from 1 kHz at 10 points a decade, so that point 20
-  * is 100 kHz, where the row reads it. The datasheet plots the spectrum.
-  noise v(outp,outn) iin dec 10 1k 10meg 1
+  * The spectrum runs from 100 Hz at 10 points a decade, so that points 10,
+  * 20 and 30 are 1 kHz, 10 kHz and 100 kHz, where the rows read it. The
+  * datasheet plots the spectrum.
+  noise v(outp,outn) iin dec 10 100 10meg 1
   * noise leaves its integrated plot current; the spectrum is the one before
   setplot previous
-  let vn = -1
-  if abs(frequency[20]/100e3 - 1) < 1e-6
-    let vn = 1e9*onoise_spectrum[20]
+  let vn = vector(4) - 1
+  let index = 0
+  foreach point 0 10 20 30
+    if abs(frequency[$point]/(100*10^(index)) - 1) < 1e-6
+      let vn[index] = 1e9*onoise_spectrum[$point]
+    end
+    let index = index + 1
   end
-  set vn_text = $&vn
+  * kept as text, because the .ac run below leaves this plot
+  let least = vecmin(vn)
+  set least_text = $&least
+  let vn_100 = vn[0]
+  let vn_1k = vn[1]
+  let vn_10k = vn[2]
+  let vn_100k = vn[3]
+  set vn_100_text = $&vn_100
+  set vn_1k_text = $&vn_1k
+  set vn_10k_text = $&vn_10k
+  set vn_100k_text = $&vn_100k
 
   * ---- noise power by group ---------------------------------------------
   foreach stage $stages
@@ -85,25 +100,30 @@ foreach code 0 6 15
   foreach device xmt.nsg13_lv_pmos xma.nsg13_lv_pmos xmb.nsg13_lv_pmos xmda.nsg13_lv_nmos xmdb.nsg13_lv_nmos xr1.nr1 xr2.nr1
     let out_cm_amplifier = out_cm_amplifier + onoise_n.xf.xb.xao.{$device}^2
   end
+  let x_reference = onoise_n.xf.xb.xmrp.nsg13_lv_pmos^2 + onoise_n.xf.xb.xmrn.nsg13_lv_nmos^2 + onoise_n.xf.xb.xrr.nr1^2
   let bias_core = 0
   foreach device xmp1.nsg13_lv_pmos xmp2.nsg13_lv_pmos xmp3.nsg13_lv_pmos xmn1.nsg13_lv_nmos xmn2.nsg13_lv_nmos xmn3.nsg13_lv_nmos xrc.nr1
     let bias_core = bias_core + onoise_n.xcore.{$device}^2
   end
   let dac_loads = onoise_n.xdac.xrloadp.nr1^2 + onoise_n.xdac.xrloadn.nr1^2
 
-  * ---- three largest groups ---------------------------------------------
+  * ---- largest groups at 1 kHz -----------------------------------------
   * Each pass reports the largest group left and then removes it.
   set wr_singlescale
   set wr_vecnames
   wrdata noise_code{$code}.txt onoise_spectrum $groups
-  let total = onoise_spectrum[20]^2
+  let total = onoise_spectrum[10]^2
+  let counted = 0
   foreach group $groups
-    * $group[20] would pick a word of the variable, so the vector is copied first
+    * $group[10] would pick a word of the variable, so the vector is copied first
     let whole = $group
-    let at_$group = whole[20]
+    let at_$group = whole[10]
+    let counted = counted + whole[10]
   end
+  let unnamed = 100*(1 - counted/total)
+  echo "code $code: $&unnamed % of the noise power at 1 kHz is outside the named groups"
   let rank = 0
-  repeat 3
+  repeat 6
     let rank = rank + 1
     let best = -1
     set largest = none
@@ -116,7 +136,7 @@ foreach code 0 6 15
     if best > 0
       let density = 1e9*sqrt(best)
       let share = 100*best/total
-      echo "code $code, largest contributor $&rank: $largest, $&density nV/rtHz, $&share % of the noise power at 100 kHz"
+      echo "code $code, contributor $&rank at 1 kHz: $largest, $&density nV/rtHz, $&share % of the noise power"
       let at_$largest = -1
     end
   end
@@ -129,8 +149,11 @@ foreach code 0 6 15
   wrdata response_code{$code}.txt v(outp, outn) v(dacp, dacn)
   let gain = abs(v(outp, outn)[0])/abs(v(dacp, dacn)[0])
   echo "code $code: gain $&gain from the DAC nodes at 10 kHz"
-  if (gain > 0.3) & (gain < 0.8) & ($vn_text > 0)
-    echo "vn_nv = $vn_text"
+  if (gain > 0.3) & (gain < 0.8) & ($least_text > 0)
+    echo "vn_nv = $vn_100k_text"
+    echo "vn_10k_nv = $vn_10k_text"
+    echo "vn_1k_nv = $vn_1k_text"
+    echo "vn_100_nv = $vn_100_text"
   end
 end
 .endc

@@ -85,7 +85,8 @@ The findings of the first review are listed in the following table.
        0.2 V and 110 um2 gives 0.215%.
      - loses margin
      - Source W/L of 28/6.4 um (179 um2).
-     - ``unit_mc`` at -40 and 125 C
+     - ``array_mc`` (row array_unit_mismatch of the drawn array) at -40 and
+       125 C
 
 2 Second review
 ===============

@@ -14,24 +14,28 @@ XB INP INN OUTP OUTN VCMX VCMO T0 T1 T2 T3 VBP VBN CMX CMX CMO CMO VDDA VSSA
 + CMXAMP CMX CMOAMP CMO VDDA VSSA
 
 * ---- transconductors -------------------------------------------
+* Gm1 is two heavily degenerated cells, so that each tail carries half of
+* the signal current of a 0.3 V swing and HD3 holds at ss and -40 C.
 XG1  INP  INN  XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
+XG1B INP  INN  XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
 * Gm2 carries the same signal current as Gm1, up to 30 uA at full scale, so
-* it is built from two Gm1 cells rather than one dt_gm, whose tail nearly
+* it is built from two dt_gm2 cells rather than one dt_gm, whose tail nearly
 * runs out at ss and -40 C and bends the cutoff with the DAC code.
-XG2  OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
-XG2B OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm1
+XG2  OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm2
+XG2B OUTN OUTP XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm2
 XG3  XN   XP   XP   XN   T0 T1 T2 T3 VBP VBN CMX VDDA VSSA dt_gm
-* the output loop drives every Gm4 sink, fixed part included
-XG4  XP   XN   OUTP OUTN T0 T1 T2 T3 VBP CMO CMO VDDA VSSA dt_gm
+* The output loop drives only the loop half of the Gm4 sinks, because the
+* long fixed sinks would load its amplifier and lower its second pole.
+XG4  XP   XN   OUTP OUTN T0 T1 T2 T3 VBP VBN CMO VDDA VSSA dt_gm
 
 * ---- x reference -----------------------------------------------
-* Node x is held at the x sinks' own gate voltage plus 45 mV, not at
+* Node x is held at the x sinks' own gate voltage plus 42 mV, not at
 * VCMX: VCMX is one unit current in rppd and rises with the resistor
 * corner, while the Gm1 pair's limit (gate at 10 mV plus |Vth|) falls
 * with the threshold, as VBN does. VCMX is left unused.
-XMRP XREF VBP  VDDA VDDA sg13_lv_pmos w=1.4u l=2u ng=1 m=1 ; one tail finger, 1 uA
-XRR  XREF XDIO VSSA rppd w=0.5e-6 l=86.5e-6 m=1 b=0          ; 45 kOhm, 45 mV above VBN at tt
-XMRN XDIO XDIO VSSA VSSA sg13_lv_nmos w=3u l=2u ng=2 m=1     ; sink density, VGS equals VBN
+XMRP XREF VBP  VDDA VDDA sg13_lv_pmos w=11.2u l=8u ng=2 m=1 ; two tail fingers, 1 uA
+XRR  XREF XDIO VSSA rppd w=0.5e-6 l=80.8e-6 m=1 b=0          ; 42 kOhm, 42 mV above VBN at tt
+XMRN XDIO XDIO VSSA VSSA sg13_lv_nmos w=12u l=8u ng=2 m=1    ; sink density, VGS equals VBN
 XCR  XREF VSSA cap_cmim w=20e-6 l=20e-6 m=1                  ; 0.6 pF, filters the reference
 
 * ---- common-mode loops ------------------------------------------

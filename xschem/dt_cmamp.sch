@@ -36,12 +36,12 @@ C {devices/lab_pin.sym} 700 -570 0 0 {name=l8 lab=INN}
 T {as C1, bottom plate on the driven node} 720 -560 0 0 0.2 0.2 {}
 
 T {---- error amplifier ----} 950 -800 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MT l=2u w=42u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MT l=8u w=336u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=l9 lab=VBP}
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l10 lab=VDDA}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l11 lab=VDDA}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l12 lab=TAIL}
-T {30 uA, 3x core MP1 with its 1.4u fingers} 1030 -750 0 0 0.2 0.2 {}
+T {30 uA, 60 tail fingers of 5.6u/8u} 1030 -750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -500 0 0 {name=MA l=0.5u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -500 0 0 {name=l13 lab=SENSE}
 C {devices/lab_pin.sym} 1020 -530 0 1 {name=l14 lab=TAIL}
@@ -54,15 +54,15 @@ C {devices/lab_pin.sym} 1320 -530 0 1 {name=l18 lab=TAIL}
 C {devices/lab_pin.sym} 1320 -500 0 1 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 1320 -470 0 1 {name=l20 lab=VCM}
 T {as MA} 1330 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MDA l=2u w=45u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MDA l=4u w=90u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l21 lab=DUMP}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l22 lab=DUMP}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l24 lab=VSSA}
 T {balances MDB drain voltage} 1030 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MDB l=2u w=45u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -300 0 0 {name=MDB l=4u w=90u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l25 lab=VCM}
 C {devices/lab_pin.sym} 1320 -330 0 1 {name=l26 lab=VCM}
 C {devices/lab_pin.sym} 1320 -270 0 1 {name=l27 lab=VSSA}
 C {devices/lab_pin.sym} 1320 -300 0 1 {name=l28 lab=VSSA}
-T {15 uA at balance, same density as the loop sinks} 1330 -250 0 0 0.2 0.2 {}
+T {15 uA at balance, density and length of the loop sinks} 1330 -250 0 0 0.2 0.2 {}

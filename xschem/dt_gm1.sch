@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------------
-dt_gm1.sch   segmented transconductor, Gm1 and Gm2 halves
+dt_gm1.sch   segmented transconductor, half of Gm1
 ------------------------------------------------------------------} -400 -1100 0 0 0.4 0.4 {}
 T {Segments: 14 fixed units, then 8, 4, 2, 1 units on T3..T0.
 Each segment switches its tails, fixed sinks and loop sinks together.} -400 -980 0 0 0.3 0.3 {}
@@ -24,22 +24,22 @@ C {devices/iopin.sym} -300 -320 0 0 {name=p12 lab=VDDA}
 C {devices/iopin.sym} -300 -280 0 0 {name=p13 lab=VSSA}
 
 T {---- always-on segment, 14 units ----} 0 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MTP14 l=2u w=5.6u ng=4 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MTP14 l=8u w=44.8u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -800 0 0 {name=l1 lab=VBP}
 C {devices/lab_pin.sym} 120 -830 0 1 {name=l2 lab=VDDA}
 C {devices/lab_pin.sym} 120 -800 0 1 {name=l3 lab=VDDA}
 C {devices/lab_pin.sym} 120 -770 0 1 {name=l4 lab=SP14}
-T {4 uA tail per unit, 1.4u fingers as core MP1} 130 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MTN14 l=2u w=5.6u ng=4 m=14 model=sg13_lv_pmos spiceprefix=X}
+T {4 uA per unit, 8 fingers of 5.6u/8u as core MP1: long for flicker, wide for headroom} 130 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MTN14 l=8u w=44.8u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l5 lab=VBP}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l6 lab=VDDA}
 C {devices/lab_pin.sym} 420 -800 0 1 {name=l7 lab=VDDA}
 C {devices/lab_pin.sym} 420 -770 0 1 {name=l8 lab=SN14}
 T {split tail, same as MTP14} 430 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=R14 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=14}
+C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=R14 w=0.5e-6 l=583e-6 model=rppd body=VSSA spiceprefix=X b=0 m=14}
 C {devices/lab_pin.sym} 250 -730 0 0 {name=l9 lab=SP14}
 C {devices/lab_pin.sym} 250 -670 0 0 {name=l10 lab=SN14}
-T {126k per unit, gm R about 5; two copies make Gm2} 270 -710 0 0 0.2 0.2 {}
+T {303k per unit, gm R about 13; two cells halve the swing per tail} 270 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MPP14 l=2.5u w=9u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l11 lab=INP}
 C {devices/lab_pin.sym} 120 -630 0 1 {name=l12 lab=SP14}
@@ -52,25 +52,25 @@ C {devices/lab_pin.sym} 420 -630 0 1 {name=l16 lab=SN14}
 C {devices/lab_pin.sym} 420 -600 0 1 {name=l17 lab=SN14}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l18 lab=OUTP}
 T {pair half, as MPP14} 430 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MFP14 l=2u w=9u ng=6 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MFP14 l=8.6u w=36u ng=6 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l19 lab=VBN}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l20 lab=OUTP}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l21 lab=VSSA}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l22 lab=VSSA}
-T {3/4 of tail, 6 fingers, vdsat below x when hot} 130 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MFN14 l=2u w=9u ng=6 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {0.70 of tail, 6u fingers 8.6u long: the loop quarter also covers the mirror error} 130 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MFN14 l=8.6u w=36u ng=6 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l24 lab=OUTN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l25 lab=VSSA}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l26 lab=VSSA}
 T {fixed sink, as MFP14} 430 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MLP14 l=2u w=3u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MLP14 l=4u w=6u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l27 lab=VCM}
 C {devices/lab_pin.sym} 120 -280 0 1 {name=l28 lab=OUTP}
 C {devices/lab_pin.sym} 120 -220 0 1 {name=l29 lab=VSSA}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l30 lab=VSSA}
-T {1/4 of tail, density of MFP14} 130 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MLN14 l=2u w=3u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {1/4 of tail, 4u long as the amplifier diode: its gates set the loop pole} 130 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MLN14 l=4u w=6u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l31 lab=VCM}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l32 lab=OUTN}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l33 lab=VSSA}
@@ -78,19 +78,19 @@ C {devices/lab_pin.sym} 420 -250 0 1 {name=l34 lab=VSSA}
 T {loop sink, as MLP14} 430 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 8 units, T3 ----} 700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MTP8 l=2u w=5.6u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MTP8 l=8u w=44.8u ng=8 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l35 lab=TAILG8}
 C {devices/lab_pin.sym} 820 -830 0 1 {name=l36 lab=VDDA}
 C {devices/lab_pin.sym} 820 -800 0 1 {name=l37 lab=VDDA}
 C {devices/lab_pin.sym} 820 -770 0 1 {name=l38 lab=SP8}
 T {unit tail, 8 units} 830 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MTN8 l=2u w=5.6u ng=4 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MTN8 l=8u w=44.8u ng=8 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -800 0 0 {name=l39 lab=TAILG8}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l40 lab=VDDA}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l41 lab=VDDA}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l42 lab=SN8}
 T {unit tail, 8 units} 1130 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 950 -700 0 0 {name=R8 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 950 -700 0 0 {name=R8 w=0.5e-6 l=583e-6 model=rppd body=VSSA spiceprefix=X b=0 m=8}
 C {devices/lab_pin.sym} 950 -730 0 0 {name=l43 lab=SP8}
 C {devices/lab_pin.sym} 950 -670 0 0 {name=l44 lab=SN8}
 T {unit resistor, 8 units} 970 -710 0 0 0.2 0.2 {}
@@ -106,45 +106,45 @@ C {devices/lab_pin.sym} 1120 -630 0 1 {name=l50 lab=SN8}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l51 lab=SN8}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l52 lab=OUTP}
 T {unit pair half, 8 units} 1130 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=2u w=9u ng=6 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=8.6u w=36u ng=6 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l53 lab=FIXG8}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l54 lab=OUTP}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=l55 lab=VSSA}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l55 lab=SINKP8}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l56 lab=VSSA}
 T {unit fixed sink, 8 units} 830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MFN8 l=2u w=9u ng=6 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MFN8 l=8.6u w=36u ng=6 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l57 lab=FIXG8}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l58 lab=OUTN}
-C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 lab=VSSA}
+C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 lab=SINKN8}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l60 lab=VSSA}
 T {unit fixed sink, 8 units} 1130 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=MLP8 l=2u w=3u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=MLP8 l=4u w=6u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l61 lab=LOOPG8}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l62 lab=OUTP}
-C {devices/lab_pin.sym} 820 -220 0 1 {name=l63 lab=VSSA}
+C {devices/lab_pin.sym} 820 -220 0 1 {name=l63 lab=SINKP8}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l64 lab=VSSA}
 T {unit loop sink, 8 units} 830 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MLN8 l=2u w=3u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MLN8 l=4u w=6u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l65 lab=LOOPG8}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l66 lab=OUTN}
-C {devices/lab_pin.sym} 1120 -220 0 1 {name=l67 lab=VSSA}
+C {devices/lab_pin.sym} 1120 -220 0 1 {name=l67 lab=SINKN8}
 C {devices/lab_pin.sym} 1120 -250 0 1 {name=l68 lab=VSSA}
 T {unit loop sink, 8 units} 1130 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 4 units, T2 ----} 1400 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MTP4 l=2u w=5.6u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MTP4 l=8u w=44.8u ng=8 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l69 lab=TAILG4}
 C {devices/lab_pin.sym} 1520 -830 0 1 {name=l70 lab=VDDA}
 C {devices/lab_pin.sym} 1520 -800 0 1 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} 1520 -770 0 1 {name=l72 lab=SP4}
 T {unit tail, 4 units} 1530 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -800 0 0 {name=MTN4 l=2u w=5.6u ng=4 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -800 0 0 {name=MTN4 l=8u w=44.8u ng=8 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l73 lab=TAILG4}
 C {devices/lab_pin.sym} 1820 -830 0 1 {name=l74 lab=VDDA}
 C {devices/lab_pin.sym} 1820 -800 0 1 {name=l75 lab=VDDA}
 C {devices/lab_pin.sym} 1820 -770 0 1 {name=l76 lab=SN4}
 T {unit tail, 4 units} 1830 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 -700 0 0 {name=R4 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 1650 -700 0 0 {name=R4 w=0.5e-6 l=583e-6 model=rppd body=VSSA spiceprefix=X b=0 m=4}
 C {devices/lab_pin.sym} 1650 -730 0 0 {name=l77 lab=SP4}
 C {devices/lab_pin.sym} 1650 -670 0 0 {name=l78 lab=SN4}
 T {unit resistor, 4 units} 1670 -710 0 0 0.2 0.2 {}
@@ -160,45 +160,45 @@ C {devices/lab_pin.sym} 1820 -630 0 1 {name=l84 lab=SN4}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l85 lab=SN4}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l86 lab=OUTP}
 T {unit pair half, 4 units} 1830 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=2u w=9u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=8.6u w=36u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l87 lab=FIXG4}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l88 lab=OUTP}
-C {devices/lab_pin.sym} 1520 -370 0 1 {name=l89 lab=VSSA}
+C {devices/lab_pin.sym} 1520 -370 0 1 {name=l89 lab=SINKP4}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l90 lab=VSSA}
 T {unit fixed sink, 4 units} 1530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MFN4 l=2u w=9u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MFN4 l=8.6u w=36u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l91 lab=FIXG4}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l92 lab=OUTN}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l93 lab=VSSA}
+C {devices/lab_pin.sym} 1820 -370 0 1 {name=l93 lab=SINKN4}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l94 lab=VSSA}
 T {unit fixed sink, 4 units} 1830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MLP4 l=2u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MLP4 l=4u w=6u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l95 lab=LOOPG4}
 C {devices/lab_pin.sym} 1520 -280 0 1 {name=l96 lab=OUTP}
-C {devices/lab_pin.sym} 1520 -220 0 1 {name=l97 lab=VSSA}
+C {devices/lab_pin.sym} 1520 -220 0 1 {name=l97 lab=SINKP4}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l98 lab=VSSA}
 T {unit loop sink, 4 units} 1530 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MLN4 l=2u w=3u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MLN4 l=4u w=6u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l99 lab=LOOPG4}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l100 lab=OUTN}
-C {devices/lab_pin.sym} 1820 -220 0 1 {name=l101 lab=VSSA}
+C {devices/lab_pin.sym} 1820 -220 0 1 {name=l101 lab=SINKN4}
 C {devices/lab_pin.sym} 1820 -250 0 1 {name=l102 lab=VSSA}
 T {unit loop sink, 4 units} 1830 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 2 units, T1 ----} 2100 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -800 0 0 {name=MTP2 l=2u w=5.6u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -800 0 0 {name=MTP2 l=8u w=44.8u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -800 0 0 {name=l103 lab=TAILG2}
 C {devices/lab_pin.sym} 2220 -830 0 1 {name=l104 lab=VDDA}
 C {devices/lab_pin.sym} 2220 -800 0 1 {name=l105 lab=VDDA}
 C {devices/lab_pin.sym} 2220 -770 0 1 {name=l106 lab=SP2}
 T {unit tail, 2 units} 2230 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=MTN2 l=2u w=5.6u ng=4 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=MTN2 l=8u w=44.8u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -800 0 0 {name=l107 lab=TAILG2}
 C {devices/lab_pin.sym} 2520 -830 0 1 {name=l108 lab=VDDA}
 C {devices/lab_pin.sym} 2520 -800 0 1 {name=l109 lab=VDDA}
 C {devices/lab_pin.sym} 2520 -770 0 1 {name=l110 lab=SN2}
 T {unit tail, 2 units} 2530 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2350 -700 0 0 {name=R2 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 2350 -700 0 0 {name=R2 w=0.5e-6 l=583e-6 model=rppd body=VSSA spiceprefix=X b=0 m=2}
 C {devices/lab_pin.sym} 2350 -730 0 0 {name=l111 lab=SP2}
 C {devices/lab_pin.sym} 2350 -670 0 0 {name=l112 lab=SN2}
 T {unit resistor, 2 units} 2370 -710 0 0 0.2 0.2 {}
@@ -214,45 +214,45 @@ C {devices/lab_pin.sym} 2520 -630 0 1 {name=l118 lab=SN2}
 C {devices/lab_pin.sym} 2520 -600 0 1 {name=l119 lab=SN2}
 C {devices/lab_pin.sym} 2520 -570 0 1 {name=l120 lab=OUTP}
 T {unit pair half, 2 units} 2530 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=2u w=9u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=8.6u w=36u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l121 lab=FIXG2}
 C {devices/lab_pin.sym} 2220 -430 0 1 {name=l122 lab=OUTP}
-C {devices/lab_pin.sym} 2220 -370 0 1 {name=l123 lab=VSSA}
+C {devices/lab_pin.sym} 2220 -370 0 1 {name=l123 lab=SINKP2}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l124 lab=VSSA}
 T {unit fixed sink, 2 units} 2230 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MFN2 l=2u w=9u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MFN2 l=8.6u w=36u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -400 0 0 {name=l125 lab=FIXG2}
 C {devices/lab_pin.sym} 2520 -430 0 1 {name=l126 lab=OUTN}
-C {devices/lab_pin.sym} 2520 -370 0 1 {name=l127 lab=VSSA}
+C {devices/lab_pin.sym} 2520 -370 0 1 {name=l127 lab=SINKN2}
 C {devices/lab_pin.sym} 2520 -400 0 1 {name=l128 lab=VSSA}
 T {unit fixed sink, 2 units} 2530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MLP2 l=2u w=3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MLP2 l=4u w=6u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -250 0 0 {name=l129 lab=LOOPG2}
 C {devices/lab_pin.sym} 2220 -280 0 1 {name=l130 lab=OUTP}
-C {devices/lab_pin.sym} 2220 -220 0 1 {name=l131 lab=VSSA}
+C {devices/lab_pin.sym} 2220 -220 0 1 {name=l131 lab=SINKP2}
 C {devices/lab_pin.sym} 2220 -250 0 1 {name=l132 lab=VSSA}
 T {unit loop sink, 2 units} 2230 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=MLN2 l=2u w=3u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=MLN2 l=4u w=6u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -250 0 0 {name=l133 lab=LOOPG2}
 C {devices/lab_pin.sym} 2520 -280 0 1 {name=l134 lab=OUTN}
-C {devices/lab_pin.sym} 2520 -220 0 1 {name=l135 lab=VSSA}
+C {devices/lab_pin.sym} 2520 -220 0 1 {name=l135 lab=SINKN2}
 C {devices/lab_pin.sym} 2520 -250 0 1 {name=l136 lab=VSSA}
 T {unit loop sink, 2 units} 2530 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 1 unit, T0 ----} 2800 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MTP1 l=2u w=5.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MTP1 l=8u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -800 0 0 {name=l137 lab=TAILG1}
 C {devices/lab_pin.sym} 2920 -830 0 1 {name=l138 lab=VDDA}
 C {devices/lab_pin.sym} 2920 -800 0 1 {name=l139 lab=VDDA}
 C {devices/lab_pin.sym} 2920 -770 0 1 {name=l140 lab=SP1}
 T {unit tail} 2930 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=MTN1 l=2u w=5.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=MTN1 l=8u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -800 0 0 {name=l141 lab=TAILG1}
 C {devices/lab_pin.sym} 3220 -830 0 1 {name=l142 lab=VDDA}
 C {devices/lab_pin.sym} 3220 -800 0 1 {name=l143 lab=VDDA}
 C {devices/lab_pin.sym} 3220 -770 0 1 {name=l144 lab=SN1}
 T {unit tail} 3230 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3050 -700 0 0 {name=R1 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3050 -700 0 0 {name=R1 w=0.5e-6 l=583e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3050 -730 0 0 {name=l145 lab=SP1}
 C {devices/lab_pin.sym} 3050 -670 0 0 {name=l146 lab=SN1}
 T {unit resistor} 3070 -710 0 0 0.2 0.2 {}
@@ -268,28 +268,28 @@ C {devices/lab_pin.sym} 3220 -630 0 1 {name=l152 lab=SN1}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l153 lab=SN1}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l154 lab=OUTP}
 T {unit pair half} 3230 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=8.6u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l155 lab=FIXG1}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l156 lab=OUTP}
-C {devices/lab_pin.sym} 2920 -370 0 1 {name=l157 lab=VSSA}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=l157 lab=SINKP1}
 C {devices/lab_pin.sym} 2920 -400 0 1 {name=l158 lab=VSSA}
 T {unit fixed sink} 2930 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MFN1 l=2u w=9u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MFN1 l=8.6u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l159 lab=FIXG1}
 C {devices/lab_pin.sym} 3220 -430 0 1 {name=l160 lab=OUTN}
-C {devices/lab_pin.sym} 3220 -370 0 1 {name=l161 lab=VSSA}
+C {devices/lab_pin.sym} 3220 -370 0 1 {name=l161 lab=SINKN1}
 C {devices/lab_pin.sym} 3220 -400 0 1 {name=l162 lab=VSSA}
 T {unit fixed sink} 3230 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=MLP1 l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=MLP1 l=4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -250 0 0 {name=l163 lab=LOOPG1}
 C {devices/lab_pin.sym} 2920 -280 0 1 {name=l164 lab=OUTP}
-C {devices/lab_pin.sym} 2920 -220 0 1 {name=l165 lab=VSSA}
+C {devices/lab_pin.sym} 2920 -220 0 1 {name=l165 lab=SINKP1}
 C {devices/lab_pin.sym} 2920 -250 0 1 {name=l166 lab=VSSA}
 T {unit loop sink} 2930 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MLN1 l=2u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MLN1 l=4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -250 0 0 {name=l167 lab=LOOPG1}
 C {devices/lab_pin.sym} 3220 -280 0 1 {name=l168 lab=OUTN}
-C {devices/lab_pin.sym} 3220 -220 0 1 {name=l169 lab=VSSA}
+C {devices/lab_pin.sym} 3220 -220 0 1 {name=l169 lab=SINKN1}
 C {devices/lab_pin.sym} 3220 -250 0 1 {name=l170 lab=VSSA}
 T {unit loop sink} 3230 -270 0 0 0.2 0.2 {}
 
@@ -516,3 +516,52 @@ C {devices/lab_pin.sym} 2420 520 0 1 {name=l312 lab=LOOPG1}
 C {devices/lab_pin.sym} 2420 580 0 1 {name=l313 lab=VSSA}
 C {devices/lab_pin.sym} 2420 550 0 1 {name=l314 lab=VSSA}
 T {as MWLD3} 2430 590 0 0 0.2 0.2 {}
+T {---- sink source switches ----} 700 600 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 750 0 0 {name=MSWP8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 750 0 0 {name=l315 lab=T3}
+C {devices/lab_pin.sym} 820 720 0 1 {name=l316 lab=SINKP8}
+C {devices/lab_pin.sym} 820 780 0 1 {name=l317 lab=VSSA}
+C {devices/lab_pin.sym} 820 750 0 1 {name=l318 lab=VSSA}
+T {opens an off segment, whose sinks would leak at ff, 125 C} 830 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 750 0 0 {name=MSWN8 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 750 0 0 {name=l319 lab=T3}
+C {devices/lab_pin.sym} 1120 720 0 1 {name=l320 lab=SINKN8}
+C {devices/lab_pin.sym} 1120 780 0 1 {name=l321 lab=VSSA}
+C {devices/lab_pin.sym} 1120 750 0 1 {name=l322 lab=VSSA}
+T {as MSWP8} 1130 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 750 0 0 {name=MSWP4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 750 0 0 {name=l323 lab=T2}
+C {devices/lab_pin.sym} 1520 720 0 1 {name=l324 lab=SINKP4}
+C {devices/lab_pin.sym} 1520 780 0 1 {name=l325 lab=VSSA}
+C {devices/lab_pin.sym} 1520 750 0 1 {name=l326 lab=VSSA}
+T {as MSWP8} 1530 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 750 0 0 {name=MSWN4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 750 0 0 {name=l327 lab=T2}
+C {devices/lab_pin.sym} 1820 720 0 1 {name=l328 lab=SINKN4}
+C {devices/lab_pin.sym} 1820 780 0 1 {name=l329 lab=VSSA}
+C {devices/lab_pin.sym} 1820 750 0 1 {name=l330 lab=VSSA}
+T {as MSWP8} 1830 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 750 0 0 {name=MSWP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 750 0 0 {name=l331 lab=T1}
+C {devices/lab_pin.sym} 2220 720 0 1 {name=l332 lab=SINKP2}
+C {devices/lab_pin.sym} 2220 780 0 1 {name=l333 lab=VSSA}
+C {devices/lab_pin.sym} 2220 750 0 1 {name=l334 lab=VSSA}
+T {as MSWP8} 2230 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 750 0 0 {name=MSWN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 750 0 0 {name=l335 lab=T1}
+C {devices/lab_pin.sym} 2520 720 0 1 {name=l336 lab=SINKN2}
+C {devices/lab_pin.sym} 2520 780 0 1 {name=l337 lab=VSSA}
+C {devices/lab_pin.sym} 2520 750 0 1 {name=l338 lab=VSSA}
+T {as MSWP8} 2530 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 750 0 0 {name=MSWP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2880 750 0 0 {name=l339 lab=T0}
+C {devices/lab_pin.sym} 2920 720 0 1 {name=l340 lab=SINKP1}
+C {devices/lab_pin.sym} 2920 780 0 1 {name=l341 lab=VSSA}
+C {devices/lab_pin.sym} 2920 750 0 1 {name=l342 lab=VSSA}
+T {as MSWP8} 2930 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 750 0 0 {name=MSWN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3180 750 0 0 {name=l343 lab=T0}
+C {devices/lab_pin.sym} 3220 720 0 1 {name=l344 lab=SINKN1}
+C {devices/lab_pin.sym} 3220 780 0 1 {name=l345 lab=VSSA}
+C {devices/lab_pin.sym} 3220 750 0 1 {name=l346 lab=VSSA}
+T {as MSWP8} 3230 700 0 0 0.2 0.2 {}

@@ -39,6 +39,17 @@
 .nodeset v(xf.xb.xg1.sn4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sn2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sn1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
+* xg1b
+.nodeset v(xf.xb.xg1b.sp14)=0.65
+.nodeset v(xf.xb.xg1b.sp8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sp4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sp2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sp1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sn14)=0.65
+.nodeset v(xf.xb.xg1b.sn8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sn4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sn2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
+.nodeset v(xf.xb.xg1b.sn1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
 * xg2
 .nodeset v(xf.xb.xg2.sp14)=0.81
 .nodeset v(xf.xb.xg2.sp8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
