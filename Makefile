@@ -43,8 +43,13 @@ build/model/dt_model: $(MODEL_SOURCES)
 	  || { tail -20 build/model/build.log; exit 1; }
 	@touch $@
 
-model-sfdr-sweep: model
-	$(PYTHON) benches/model_sfdr.py --sweep 200 --report doc/model_sfdr_sweep.txt
+# The parameters come from one sign-off run of the model_sfdr bench at tt.
+SFDR_RUN := build/model_sfdr_sweep
+
+model-sfdr-sweep: all
+	signoff sim signoff/delta_tune.toml model_sfdr --corner tt --out $(SFDR_RUN)
+	$(PYTHON) benches/model_sfdr.py --sweep 200 --report doc/model_sfdr_sweep.txt \
+	  --parameters $(SFDR_RUN)/spec/model_sfdr/tt/parameters.txt
 
 # drawn array ----------------------------------------------------------------
 # Magic exits 0 after a Tcl error in batch, so the GDS is checked afresh.

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # ============================================================================
-# model_sfdr.py        In-band SFDR of the model with mismatched cells
+# model_sfdr.py        Model SFDR on parameters from block runs
 # ============================================================================
 
 import argparse
 import os
+import re
 import shlex
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,11 +18,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from delta_tune import model  # noqa: E402
+from delta_tune.benchdeck import BenchError  # noqa: E402
 from delta_tune.model import ModelError  # noqa: E402
 
-SFDR_SEED  = 1
-LIMIT_DBC  = 72.0
-SWEEP_JOBS = 2
+REDRAW_SEED    = 1
+LIMIT_DBC      = 72.0
+SWEEP_JOBS     = 2
+SWEEP_CORNER   = "tt"
+PARAMETER_FILE = "parameters.txt"
+HEADER         = re.compile(r"# Written by benches/model_sfdr\.py at corner (\S+), trim code (\d+), "
+                            r"from its own block runs")
 
 
 def fail(message):
@@ -32,37 +39,76 @@ def fail(message):
 def describe_run():
     return (f"{model.SFDR_CLOCKS} clocks, tone bin {model.SFDR_TONE_BIN} "
             f"({model.SFDR_TONE_BIN * model.CLOCK_HZ / model.SFDR_CLOCKS / 1e3:.2f} kHz), "
-            f"full-scale word, designed filter, cell sigma {model.SFDR_SIGMA * 100:.2f}%")
+            f"full-scale word, cell sigma {model.SFDR_SIGMA * 100:.2f}% about the extracted mean")
+
+
+def describe_parameters(parameters):
+    mean = np.mean([parameters[f"i{k}"] for k in range(model.CELLS)])
+    return (f"mean cell current {mean * 1e6:.4f} uA, loads {parameters['rp']:.1f} and {parameters['rn']:.1f} Ohm, "
+            f"Gm1 to Gm4 {parameters['gm1'] * 1e6:.1f}, {parameters['gm2'] * 1e6:.1f}, "
+            f"{parameters['gm3'] * 1e6:.1f} and {parameters['gm4'] * 1e6:.1f} uS, "
+            f"Gx {parameters['gx'] * 1e6:.2f} uS, Go {parameters['go'] * 1e6:.2f} uS, "
+            f"C1 {parameters['c1'] * 1e12:.2f} pF, C2 {parameters['c2'] * 1e12:.2f} pF")
 
 
 # ----------------------------------------------------------------------------
-# One seed, for sign-off
+# Bench, at one corner
 # ----------------------------------------------------------------------------
 
-def single(workdir):
-    print(f"model_sfdr: seed {SFDR_SEED}, {describe_run()}")
-    value = model.model_sfdr(model.designed_parameters(), workdir, SFDR_SEED)
-    print(f"sfdr_dbc = {value:.3f}")
+def bench():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+
+    # The SFDR needs no transistor cutoff, so that sweep is left out of the block run.
+    extraction = model.extract_parameters(work, os.environ["SIGNOFF_NETLIST"], transistor_cutoff=False)
+    parameters = extraction.parameters
+    model.write_parameters(work / PARAMETER_FILE, parameters, header_lines=(
+        f"Written by benches/model_sfdr.py at corner {corner}, trim code {extraction.code}, "
+        "from its own block runs",))
+
+    print(f"model_sfdr: corner {corner}, trim code {extraction.code}, {describe_parameters(parameters)}")
+    print(f"model_sfdr: seed {REDRAW_SEED}, {describe_run()}")
+    designed = model.model_sfdr(model.designed_parameters(), work / "designed", REDRAW_SEED)
+    extracted = model.model_sfdr(parameters, work / "tone", REDRAW_SEED)
+    print(f"designed_sfdr_dbc = {designed:.3f}")
+    print(f"sfdr_dbc = {extracted:.3f}")
 
 
 # ----------------------------------------------------------------------------
-# Seed sweep
+# Seed sweep on the parameters of one bench run
 # ----------------------------------------------------------------------------
 
-def sweep(count, report, workdir, command):
+def read_extracted(path):
+    """Parameters that the bench wrote at the sweep's corner, with their trim code."""
+    parameters = model.read_parameters(path)
+    first = Path(path).read_text().splitlines()[0]
+    match = HEADER.fullmatch(first)
+    if match is None:
+        raise ModelError(f"{path}: first line {first!r} does not name a model_sfdr run")
+    if match[1] != SWEEP_CORNER:
+        raise ModelError(f"{path}: parameters of corner {match[1]}, the sweep takes {SWEEP_CORNER}")
+    return parameters, int(match[2])
+
+
+def sweep(count, parameter_path, report, command):
+    parameters, code = read_extracted(parameter_path)
     seeds = list(range(1, count + 1))
-    designed = model.designed_parameters()
 
+    # Each record is about 1 MB, so it goes once its SFDR is read.
     def run(seed):
-        return model.model_sfdr(designed, workdir / f"seed_{seed}", seed)
+        with tempfile.TemporaryDirectory(prefix=f"model_sfdr_{seed}_") as folder:
+            return model.model_sfdr(parameters, folder, seed)
 
     with ThreadPoolExecutor(max_workers=SWEEP_JOBS) as pool:
         values = np.array(list(pool.map(run, seeds)))
 
     met = int(np.count_nonzero(values >= LIMIT_DBC))
     lines = [
-        f"# Generated by {command} (make model-sfdr-sweep); do not edit.",
+        f"# Generated by make model-sfdr-sweep ({command}); do not edit.",
         f"# Model in-band SFDR, {describe_run()}.",
+        f"# Parameters from the block runs of the model_sfdr bench at {SWEEP_CORNER}, trim code {code}, "
+        "by signoff sim on the extracted dt_array:",
+        f"# {describe_parameters(parameters)}.",
         f"# Cell currents from numpy default_rng(seed), seeds 1 to {count}.",
         "",
         f"seeds                 {count}",
@@ -78,25 +124,25 @@ def sweep(count, report, workdir, command):
     for seed, value in zip(seeds, values):
         lines.append(f"{seed:4d}  {value:8.3f}" + ("  miss" if value < LIMIT_DBC else ""))
     report.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines[4:11]))
+    print("\n".join(lines[6:13]))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="In-band SFDR of the real-number model.")
     parser.add_argument("--sweep", type=int, metavar="SEEDS", help="run seeds 1 to SEEDS and write a report")
+    parser.add_argument("--parameters", type=Path, help="parameter file of a model_sfdr run at tt")
     parser.add_argument("--report", type=Path, help="report file of the sweep")
     arguments = parser.parse_args(argv)
 
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model_sfdr")
     try:
         if arguments.sweep is None:
-            single(workdir)
+            bench()
         else:
-            if arguments.sweep < 1 or arguments.report is None:
-                return fail("--sweep needs a positive seed count and --report")
+            if arguments.sweep < 1 or arguments.parameters is None or arguments.report is None:
+                return fail("--sweep needs a positive seed count, --parameters and --report")
             command = "python3 benches/model_sfdr.py " + shlex.join(sys.argv[1:] if argv is None else argv)
-            sweep(arguments.sweep, arguments.report, workdir / "sweep", command)
-    except (ModelError, OSError) as error:
+            sweep(arguments.sweep, arguments.parameters, arguments.report, command)
+    except (BenchError, ModelError, OSError) as error:
         return fail(str(error))
     return 0
 

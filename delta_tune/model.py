@@ -621,12 +621,22 @@ def sfdr_dbc(samples, clock_hz, tone_bin, band_hz=SFDR_BAND_HZ):
     return 20 * math.log10(fundamental / spur)
 
 
+def redrawn(parameters, seed, sigma=SFDR_SIGMA):
+    """The parameters with the 31 cell currents drawn afresh about their mean.
+
+    The spread of the given currents is dropped: an extracted array is one
+    sample of mismatch, and the draw stands for any part.
+    """
+    nominal = float(np.mean([_checked(parameters, "parameters")[f"i{k}"] for k in range(CELLS)]))
+    if not nominal > 0:
+        raise ModelError(f"the mean cell current is {nominal:.4g} A, not positive")
+    return with_currents(parameters, draw_cell_currents(seed, sigma=sigma, nominal=nominal))
+
+
 def model_sfdr(parameters, workdir, seed):
     """SFDR of the model with cell currents drawn at SFDR_SIGMA about the
     mean of the given ones, over SFDR_CLOCKS of a full-scale tone."""
-    nominal = float(np.mean([parameters[f"i{k}"] for k in range(CELLS)]))
-    drawn = with_currents(parameters, draw_cell_currents(seed, nominal=nominal))
-    run = run_model(drawn, workdir, "tone", tone_bin=SFDR_TONE_BIN, clocks=SFDR_CLOCKS,
+    run = run_model(redrawn(parameters, seed), workdir, "tone", tone_bin=SFDR_TONE_BIN, clocks=SFDR_CLOCKS,
                     settle_clocks=SFDR_SETTLE_CLOCKS)
     return sfdr_dbc(run["vo"], CLOCK_HZ, SFDR_TONE_BIN)
 
