@@ -97,6 +97,7 @@ Each entry is a failure met while the design was built, with its cause and the f
 | Every whole-macro step run stopped at once in CI with a NameError | The shared deck helpers moved to one module, and the step bench kept one name of the old one, on a path that runs only with the drawn array | The array check is one shared function, `bench_cells`, which both command benches call and a test runs with the array drawn |
 | With the KLU solver in the array sweeps, 7 of the 10 mismatch samples at -40 C and the model bench at ss_cold never finished in CI | KLU's gmin stepping met singular matrices at -40 C; the trial had run at 125 C alone | The sweeps are back on the default solver; KLU stays in the whole-macro step, whose four corners gave the figures of the run before |
 | The sign-off of the macro failed in CI although every row was met or a missed stretch row | The two missed stretch rows were listed in `signoff/pending` under their row keys, and signoff refuses a pending row under which nothing fails, which a stretch row never does | They are listed under keys of their own (stretch_filter_hd3, stretch_model_sfdr) |
+| The first run at tt of the model SFDR bench on block runs stopped with "the trim procedure returned code -1" | The Python of that machine had no SciPy, which the trim procedure imports. The procedure runs from the trim deck's `shell` line, so its traceback stood in the capture log as no ngspice `Error` line, and only the missing code showed | The packages of `requirements.txt` were installed, as CI does. A missing code still stops the bench |
 | The noise spectrum run printed no figure | `noise` leaves its integrated plot current, and `$group[20]` picks a word of a list variable, not a vector element | `setplot previous` after `noise`; the vector is copied before it is indexed |
 | The first model-moving fault (the 4-unit segment of Gm3 and Gm4 drawn at 8 units) was not caught at tt | The capture is made at code 6, where that segment is on, so the trim procedure took the extra weight for a process shift and returned code 4, where the cutoff came back to about 0.99 MHz | The fault draws the 8-unit segment wrong: that segment is off at code 6, so the capture and the returned code are those of the sound circuit, and only corners that return code 8 or more see it |
 | Drawn at 4 units, the 8-unit segment moved the model's own cutoff at ss_cold (code 9) only to 0.945 MHz, 0.5% past the limit | The cutoff follows about the square root of Gm4, and Gm2 does not move, so 4 of 23 units moved it by 6.5% | The segment is drawn at 1 unit, 7 units short |
