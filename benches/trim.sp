@@ -101,7 +101,9 @@ if (returned >= 0) & (returned <= 15) & (returned = floor(returned)) & (predicte
 end
 
 * ---- block levels and cutoff at the returned code ---------------------
-* The levels at codes 9 and 22 are plain words, read by the whole-macro step.
+* The levels at codes 9 and 22 are plain words, read by the whole-macro step,
+* which also starts its filter from every node of the operating point at
+* code 9 (block_op_9.raw).
 * The trim code, the lines and the start levels of the array and the filter
 * follow their parameters, so each is set by alterparam and the circuit is
 * built again (the run keeps its sample's mismatch). An op after moving the
@@ -119,6 +121,10 @@ if valid = 1
   let xp_9 = v(xf.xb.xp)
   let xn_9 = v(xf.xb.xn)
   echo "block level at code 9: outp $&outp_9 outn $&outn_9 xp $&xp_9 xn $&xn_9"
+  if $block_levels = 1
+    set filetype = ascii
+    write block_op_9.raw
+  end
 
   ac dec 50 10k 10meg
   let gain = vdb(outp, outn)
