@@ -17,9 +17,21 @@ from delta_tune.benchdeck import (  # noqa: E402
     ROOT, BenchError, bench_cells, deck_body, figures_of, run_deck, trim_code)
 
 LEVELS = re.compile(r"^block level at code (\d+): outp (\S+) outn (\S+) xp (\S+) xn (\S+)\s*$")
+PARAM = re.compile(r"^\s*\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
 
-# Nodes of the macro that start at the block's levels at code 9
-MACRO_NODES = {"outp": "outp", "outn": "outn", "xp": "xdut.xfilter.xb.xp", "xn": "xdut.xfilter.xb.xn"}
+# Filter start and DAC hold
+FILTER = "dt_biquad"
+MACRO = "dt_macro"
+BLOCK_OPERATING_POINT = "block_op_9.raw"
+STATIC_PORTS = ("vdda", "vssa", "t0", "t1", "t2", "t3")    # left to their sources
+HOLD_LEVELS = {"dac_hold_p": "xdut.dacp", "dac_hold_n": "xdut.dacn"}
+
+# Step measurement
+BAND           = 0.01       # of the step
+LEVEL_WINDOW_S = 40e-9      # mean level before the step and at the end of the record
+START_CLOCKS   = 4          # clocks before the step over which x and the output are averaged
+MIN_STEP_V     = 0.02
+MIN_RECORD_S   = 1.5e-6     # after the step
 
 # Clock-to-output of sg13g2_dfrbpq_1 (ps), mean of rise and fall at the first
 # entry of the kit's Liberty tables (18.6 ps clock edge, 1 fF), the shortest
@@ -82,6 +94,206 @@ def run(name, lines, folder):
         if match := LEVELS.match(line):
             levels[int(match[1])] = dict(zip(("outp", "outn", "xp", "xn"), map(float, match.groups()[1:])))
     return figures_of(output), levels
+
+
+# ----------------------------------------------------------------------------
+# Filter start from the block's operating point
+# ----------------------------------------------------------------------------
+
+def read_operating_point(path):
+    """Node voltages of an operating point that ngspice wrote as an ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the block run wrote no operating point")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except (StopIteration, ValueError, IndexError):
+        raise BenchError(f"{path} is not an ASCII raw file") from None
+    if points != 1:
+        raise BenchError(f"{path} holds {points} points, not one operating point")
+    variables = [line.split() for line in lines[first:values_at]]
+    words = " ".join(lines[values_at + 1:]).split()
+    if len(variables) != count or any(len(variable) != 3 for variable in variables) or len(words) != count + 1:
+        raise BenchError(f"{path}: {len(variables)} variables and {len(words) - 1} values, not {count} of each")
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    voltages = {}
+    for (_, name, kind), value in zip(variables, values):
+        if kind == "voltage" and (match := re.fullmatch(r"v\((.+)\)", name, re.I)):
+            voltages[match[1].lower()] = value
+    if not voltages:
+        raise BenchError(f"{path} holds no node voltages")
+    return voltages
+
+
+def statements(lines):
+    """Netlist lines with continuations joined, comments and control blocks dropped, as lower-case words."""
+    result, control = [], False
+    for line in lines:
+        line = line.split(";")[0].strip().lower()
+        if line.startswith(".control"):
+            control = True
+        elif line.startswith(".endc"):
+            control = False
+        elif control or not line or line.startswith("*"):
+            continue
+        elif line.startswith("+") and result:
+            result[-1] += line[1:].split()
+        else:
+            result.append(line.split())
+    return result
+
+
+def subckt_ports(lines, cell):
+    ports = [words[2:] for words in statements(lines) if words[:2] == [".subckt", cell]]
+    if len(ports) != 1:
+        raise BenchError(f"{len(ports)} definitions of {cell}, not one")
+    return [port for port in ports[0] if "=" not in port]
+
+
+def instance_nets(lines, cell, within=None):
+    """Name and nets of the one instance of cell, at the top level or inside the subcircuit within."""
+    found, scope = [], None
+    for words in statements(lines):
+        if words[0] == ".subckt":
+            scope = words[1]
+        elif words[0] == ".ends":
+            scope = None
+        elif scope == within and words[0].startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if nodes and nodes[-1] == cell:
+                found.append((words[0], nodes[:-1]))
+    if len(found) != 1:
+        where = f"inside {within}" if within else "at the top level"
+        raise BenchError(f"{len(found)} instances of {cell} {where}, not one")
+    return found[0]
+
+
+def filter_start(voltages, block_lines, macro_lines):
+    """Start level of every node of the macro's filter, from the block run's operating point.
+
+    The filter's own nodes keep their path below the instance, and its pins
+    map through the instance lines of the block deck and of the macro.
+    """
+    ports = subckt_ports(block_lines, FILTER)
+    if subckt_ports(macro_lines, FILTER) != ports:
+        raise BenchError(f"the block deck and the macro deck define {FILTER} with different ports")
+    missing = set(STATIC_PORTS) - set(ports)
+    if missing:
+        raise BenchError(f"{FILTER} has no port {', '.join(sorted(missing))}")
+    block, block_nets = instance_nets(block_lines, FILTER)
+    top, top_nets = instance_nets(macro_lines, MACRO)
+    macro_ports = subckt_ports(macro_lines, MACRO)
+    inner, inner_nets = instance_nets(macro_lines, FILTER, within=MACRO)
+    if not len(block_nets) == len(inner_nets) == len(ports) or len(top_nets) != len(macro_ports):
+        raise BenchError(f"an instance of {FILTER} or {MACRO} does not match its port list")
+
+    start = {}
+    for name, value in voltages.items():
+        if name.startswith(block + "."):
+            start[f"{top}.{inner}.{name[len(block) + 1:]}"] = value
+    if not start:
+        raise BenchError(f"the operating point holds no node inside {block}")
+
+    for port, block_net, inner_net in zip(ports, block_nets, inner_nets):
+        if port in STATIC_PORTS:
+            continue
+        if block_net not in voltages:
+            raise BenchError(f"the operating point has no level for {block_net} (pin {port} of {block})")
+        if inner_net in macro_ports:
+            node = top_nets[macro_ports.index(inner_net)]
+        else:
+            node = f"{top}.{inner_net}"
+        start[node] = voltages[block_net]
+    return start
+
+
+def initial_conditions(start):
+    return [f".ic v({node})={value:.9g}" for node, value in sorted(start.items())]
+
+
+# ----------------------------------------------------------------------------
+# Step measurement
+# ----------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Time and the named columns of a wrdata file with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    header = path.read_text(errors="replace").split("\n", 1)[0].split()
+    if header != ["time"] + list(names):
+        raise BenchError(f"{path} holds {' '.join(header)}, not time and {' '.join(names)}")
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape[1] != 1 + len(names) or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds no usable record")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not increase")
+    return table[:, 0], table[:, 1:]
+
+
+def window_mean(time, values, start, stop):
+    """Mean of values from start to stop, by the trapezoidal rule over the samples and both ends."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BenchError(f"the window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    samples = np.interp(points, time, values)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(points)) / 2 / (stop - start))
+
+
+def settling_time(time, values, level, band, step_at):
+    """Time from step_at until values last leave level +- band."""
+    after = time >= step_at
+    error = np.abs(values[after] - level)
+    if error[-1] > band:
+        raise BenchError(f"the record ends {error[-1]:.4g} V from {level:.6g} V, outside the band of {band:.4g} V")
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise BenchError(f"the output never left the band of {band:.4g} V around {level:.6g} V")
+    index = outside[-1]
+    times = time[after]
+    fraction = (error[index] - band) / (error[index] - error[index + 1])
+    return float(times[index] + fraction * (times[index + 1] - times[index]) - step_at)
+
+
+def step_figures(time, output, node_x, step_at, clock_s, block):
+    """Figures of the step: settling, size, and the levels against the block's.
+
+    block holds the block's static differential levels: out_low and x_low at
+    code 9, out_high at code 22.
+    """
+    if time[-1] - step_at < MIN_RECORD_S:
+        raise BenchError(f"the record ends {(time[-1] - step_at) * 1e6:.3g} us after the step, "
+                         f"short of {MIN_RECORD_S * 1e6:.3g} us")
+    block_step = block["out_high"] - block["out_low"]
+    before = window_mean(time, output, step_at - LEVEL_WINDOW_S, step_at)
+    final = window_mean(time, output, time[-1] - LEVEL_WINDOW_S, time[-1])
+    step = final - before
+    if abs(block_step) < MIN_STEP_V or abs(step) < MIN_STEP_V:
+        raise BenchError(f"a step of {step:.4g} V in the macro and {block_step:.4g} V in the block, "
+                         f"less than {MIN_STEP_V} V")
+
+    start_from = step_at - START_CLOCKS * clock_s
+    offsets = {"x": window_mean(time, node_x, start_from, step_at) - block["x_low"],
+               "out": window_mean(time, output, start_from, step_at) - block["out_low"]}
+    figures = {
+        "settle_us": settling_time(time, output, final, BAND * abs(step), step_at) * 1e6,
+        "step_v": step,
+        "final_error_pct": 100 * abs(final - block["out_high"]) / abs(block_step),
+        "start_error_pct": 100 * abs(before - block["out_low"]) / abs(block_step),
+        "start_offset_pct": 100 * max(abs(offset) for offset in offsets.values()) / abs(block_step),
+    }
+    return figures, {key: 100 * value / abs(block_step) for key, value in offsets.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -181,39 +393,64 @@ def main():
     cells, skipped = bench_cells(netlist)
 
     # block capture and trim at this corner
-    capture, levels = run("capture", with_block_levels(deck_body(ROOT / "benches/trim.sp", cells, skipped)),
-                          work / "capture")
+    block_lines = deck_body(ROOT / "benches/trim.sp", cells, skipped)
+    capture, levels = run("capture", with_block_levels(block_lines), work / "capture")
     code = trim_code(capture.get("trim_code"))
     if sorted(levels) != [9, 22]:
         raise BenchError(f"the block capture gave levels at codes {sorted(levels)}, not at 9 and 22")
     low = levels[9]["outp"] - levels[9]["outn"]
     high = levels[22]["outp"] - levels[22]["outn"]
 
-    # whole macro at the returned code, filter nodes started at the code-9 level
+    # filter start and DAC hold from the block's operating point at code 9
+    macro_lines = deck_body(ROOT / "benches/macro_step.sp", cells, skipped)
+    start = filter_start(read_operating_point(work / "capture" / BLOCK_OPERATING_POINT), block_lines, macro_lines)
+    for name, node in HOLD_LEVELS.items():
+        if node not in start:
+            raise BenchError(f"the filter start has no level for {node}, which {name} holds")
+
+    # whole macro at the returned code
     delay = logic_delay_ps(process)
-    lines, replaced = [], set()
-    for line in deck_body(ROOT / "benches/macro_step.sp", cells, skipped):
+    lines, replaced, params = [], set(), {}
+    for line in macro_lines:
         stripped = line.strip().lower()
+        if match := PARAM.match(line):
+            params[match[1].lower()] = match[2]
         if stripped.startswith(".param trim_code"):
             line, _ = f".param trim_code = {code}", replaced.add("trim_code")
-        elif stripped.startswith("let block_low ="):
-            line, _ = f"let block_low = {low:.6g}", replaced.add("block_low")
-        elif stripped.startswith("let block_high ="):
-            line, _ = f"let block_high = {high:.6g}", replaced.add("block_high")
+        elif match and match[1].lower() in HOLD_LEVELS:
+            name = match[1].lower()
+            line, _ = f".param {name} = {start[HOLD_LEVELS[name]]:.9g}", replaced.add(name)
         elif LOGIC_DELAY.search(line):
             line, _ = LOGIC_DELAY.sub(lambda match: f"{match[1]}{delay}p", line), replaced.add("delay")
         lines.append(line)
-    missing = {"trim_code", "block_low", "block_high", "delay"} - replaced
+    missing = {"trim_code", "delay", *HOLD_LEVELS} - replaced
     if missing:
         raise BenchError(f"the macro deck has no {', '.join(sorted(missing))} to set")
-    lines.insert(0, ".ic " + " ".join(f"v({node})={levels[9][key]:.6g}" for key, node in MACRO_NODES.items()))
-    step, _ = run("macro", lines, work / "macro")
+    try:
+        step_at, clock_s = float(params["tstep"]), float(params["tclk"])
+    except (KeyError, ValueError):
+        raise BenchError("the macro deck gives no plain number for tstep and tclk") from None
+    run("macro", initial_conditions(start) + lines, work / "macro")
 
-    figures = {"macro_trim_code": code}
-    for key in ("settle_us", "step_v", "final_error_pct", "start_error_pct"):
-        if key not in step:
-            raise BenchError(f"the macro run printed no {key}")
-        figures[key] = step[key]
+    # step, from the run's waveforms
+    time, output = read_columns(work / "macro" / "macro_step.txt", ["v(outp)", "v(outn)"])
+    time_x, node_x = read_columns(work / "macro" / "node_x.txt", ["v(xdut.xfilter.xb.xp)", "v(xdut.xfilter.xb.xn)"])
+    if not np.array_equal(time, time_x):
+        raise BenchError("the output and node x were written on different time points")
+    block = {"out_low": low, "out_high": high, "x_low": levels[9]["xp"] - levels[9]["xn"]}
+    output, node_x = output[:, 0] - output[:, 1], node_x[:, 0] - node_x[:, 1]
+    step, offsets = step_figures(time, output, node_x, step_at, clock_s, block)
+    figures = {"macro_trim_code": code, **step}
+    print(f"filter started at {len(start)} nodes of the block's operating point at code 9; over the "
+          f"{START_CLOCKS} clocks before the step node x sits {offsets['x']:+.4f}% and the output "
+          f"{offsets['out']:+.4f}% of the step from the block's levels")
+
+    # While the band on the run's own final level is new, the settling
+    # against the block's static level is printed beside it.
+    try:
+        figures["settle_block_us"] = settling_time(time, output, high, BAND * abs(high - low), step_at) * 1e6
+    except BenchError as error:
+        print(f"no settling against the block's level at code 22: {error}")
 
     # latches, read from the run's waveforms
     release = 3 * TCLK_S

@@ -3,8 +3,9 @@
 * ============================================================================
 * Models and parameters
 * ============================================================================
-* The macro_step command bench sets trim_code from this corner's block capture
-* and starts the filter nodes at the quarter-scale levels of that capture.
+* The macro_step command bench sets trim_code from this corner's block capture,
+* the DAC hold levels and the logic delay, and starts every node of the filter
+* at the block's operating point at code 9 by .ic.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -17,20 +18,19 @@
 .param trim_code = 6
 
 * Start and word sequence. The clock is high at the operating point, so the
-* array holds start_code (9, the quarter-scale code) from its nodesets, and
-* the filter starts at the block's level for that code by .ic. Reset is
-* asserted just after t = 0, for three clocks, and then 0x0000 for eight
-* clocks takes back the charge that the reset code (16) put into the filter,
-* so that the window before tstep sits at the quarter-scale level. A
-* fractional word leaves the error states nonzero before the quarter-scale
-* word, and the three-quarter word follows at tstep.
+* array holds start_code (9, the quarter-scale code) from its nodesets. Reset
+* is asserted just after t = 0 for three clocks. A fractional word then leaves
+* the error states nonzero, the quarter-scale word follows at tfrac, and the
+* three-quarter word at tstep. The DAC hold below keeps the reset code and the
+* fractional word away from the filter, so no take-back word is needed and
+* word_back equals word_frac.
 .param start_code = 9
 .param tclk      = 8.138e-9
 .param trst      = {3*tclk}
-.param tback     = {11*tclk}
-.param tfrac     = {17*tclk}
+.param tback     = {4*tclk}
+.param tfrac     = {9*tclk}
 .param tstep     = 200e-9
-.param word_back = 0
+.param word_back = 17749
 .param word_frac = 17749
 .param word_low  = 16384
 .param word_high = 49152
@@ -66,6 +66,27 @@ rbn outn 0 100k
 cbn outn 0 10p
 
 * ============================================================================
+* DAC hold
+* ============================================================================
+* Switches hold the DAC nodes at the block's levels at code 9 until trelease,
+* so the filter stays at its operating point while the logic leaves reset.
+* The quarter-scale word settles into the code cycle 9, 9, 8, 10. The hold
+* ends three quarters through a clock at code 10, mid high phase with the
+* latches closed: from there the running sum of the code less 9 averages zero
+* over the cycle, so the release puts no net charge into node x. The switches
+* reach the macro's DAC nets by their flattened names (xdut.dacp), which
+* ngspice joins like any other node.
+.param dac_hold_p = 0
+.param dac_hold_n = 0
+.param trelease   = {16.75*tclk}
+vholdp  hold_p    0 {dac_hold_p}
+vholdn  hold_n    0 {dac_hold_n}
+vhold   hold_ctl  0 pwl(0 1 {trelease} 1 {trelease+100p} 0)
+sholdp  xdut.dacp hold_p hold_ctl 0 dac_hold
+sholdn  xdut.dacn hold_n hold_ctl 0 dac_hold
+.model dac_hold sw vt=0.5 vh=0.1 ron=0.1 roff=1e12
+
+* ============================================================================
 * Latch outputs
 * ============================================================================
 * Start state and probe names of the array's latch outputs. The command bench
@@ -98,46 +119,12 @@ let tstep = 200e-9
 let tend = tstep + 1.6e-6
 tran 1n $&tend 0 1n
 
-* ---- levels -----------------------------------------------------------
-* The block's static levels at codes 9 and 22 come from the block capture at
-* this corner and the returned trim code. The command bench sets them here.
-let block_low = 0
-let block_high = 0
-let vd = v(outp) - v(outn)
-let before_from = tstep - 40e-9
-let final_from = tend - 40e-9
-let level_before = 0
-let level_final = 0
-meas tran level_before avg vd from=$&before_from to=$&tstep > /dev/null
-meas tran level_final avg vd from=$&final_from to=$&tend > /dev/null
-let block_step = block_high - block_low
-let step = level_final - level_before
-
-* ---- settling ---------------------------------------------------------
-* Settling is judged against the block's static level at code 22, which a
-* slow tail in the last 40 ns of the record does not move.
-let band = 0.01*abs(block_step)
-let error = abs(vd - block_high)
-let last_error = error[length(error) - 1]
-let settled_at = -1
-if last_error < band
-  meas tran settled_at when error=$&band fall=last > /dev/null
-end
-let settle = (settled_at - tstep)*1e6
-
-* ---- figures ----------------------------------------------------------
-* A flat output or a missing block level prints nothing.
-if (abs(block_step) > 0.02) & (abs(step) > 0.02) & (settled_at > tstep)
-  let final_error = 100*abs(level_final - block_high)/abs(block_step)
-  let start_error = 100*abs(level_before - block_low)/abs(block_step)
-  echo "settle_us = $&settle"
-  echo "step_v = $&step"
-  echo "final_error_pct = $&final_error"
-  echo "start_error_pct = $&start_error"
-end
+* ---- waveforms for the command bench ----------------------------------
+* The bench measures the levels, the settling and the latches from these.
 set wr_singlescale
 set wr_vecnames
 wrdata macro_step.txt v(outp) v(outn)
+wrdata node_x.txt v(xdut.xfilter.xb.xp) v(xdut.xfilter.xb.xn)
 wrdata latch_timing.txt v(xdut.clk_int) $thermometer_lines $latch_outputs
 .endc
 .end
