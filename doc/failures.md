@@ -84,6 +84,8 @@ Each entry is a failure met while the design was built, with its cause and the f
 | `let a = x > y` printed nothing | It is output redirection in ngspice, not a comparison | `gt` and `lt` |
 | Alive guards written with `let` vectors printed nothing | The next analysis's plot cannot see them | Control variables hold the guard |
 | The whole-macro step read a 5% small step at tt | The reset code (16) for the first clocks moved the output 7 mV before the step | The step is taken from the settled quarter-scale level of the trimmed block |
+| Node x sat 5.6% of the output step off its level at the step, while the output level before the step matched the block's (0.2 us slice at tt, every node of the filter started at the block's operating point at code 9) | The reset code (16) and the pipeline's first codes still reached the filter, and the take-back word cancelled their charge on the output but not on node x, which had 62 ns of the quarter-scale word to recover | Switches hold the DAC nodes at the block's code-9 levels while the logic leaves reset, so the filter starts from its operating point when the quarter-scale codes reach it |
+| With the hold released three quarters through a clock at code 9, node x still sat 0.07% of the step low at the step and the output 0.03% | The quarter-scale word runs the code cycle 9, 9, 8, 10, and from that release the running sum of the code less 9 averages a quarter of a code-clock below zero | Release three quarters through the code-10 clock, where that sum averages zero: node x 0.045% and the output 0.018% of the step (0.6 us slice at tt) |
 
 ## 6 Model, flow and run time
 
