@@ -366,6 +366,12 @@ def test_band_around_a_wrong_level_fails():
         macro_step.settling_time(time, output, HIGH, 0.01 * (HIGH - LOW), STEP_AT)
 
 
+def test_output_that_never_left_the_band_fails():
+    time, output, _ = first_order()
+    with pytest.raises(BenchError, match="never left the band"):
+        macro_step.settling_time(time, np.full_like(time, HIGH), HIGH, 0.01 * (HIGH - LOW), STEP_AT)
+
+
 def test_swapped_step_keeps_its_sign():
     time, output, node_x = first_order()
     figures, _ = macro_step.step_figures(time, -output, -node_x, STEP_AT, TCLK,
