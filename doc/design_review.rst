@@ -394,3 +394,135 @@ built. They are listed in the following table.
      - The constraints are read again with the tree in place before the
        repair, and the tracks are laid on the cells' grid.
      - ``flow`` (setup_slack_ns, hold_slack_ns, route_violations)
+
+7 Review of the drawn array, the model, the flow and the datasheet
+==================================================================
+
+The landed macro was run as CI runs it and read as at a design review: the
+layout script, the extraction in the macro benches, the model and its
+parameter extraction, the flow's reports, the faults, the datasheet against
+the run's logs, the step waveforms and the noise spectra. The findings are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Gm1's tail current was too small for its signal at ss_cold. The core
+       sets the tail as about 1/(mobility R^2), while the trim holds Gm1 and
+       so the 36 uA peak signal current of a 0.3 V tone; the pair's half
+       current fell to 30% of its mean and HD3 read -41.7 dBc.
+     - stretch row
+     - Gm1 from two cells, each degenerated 2.4 times more (303 kOhm a
+       unit), so each tail carries half the signal.
+     - ``filter_hd3`` at every corner (hd3_dbc; gm1_least_half_pct, row
+       gm1_least_half, at least 50%)
+   * - 35
+     - At ff, 1.08 V, 125 C with high passives the common-mode loops ran out
+       of range: trim ratio error +1.36%, Gm2 to Gm4 pairs 4 mV, output
+       common mode -17.75 mV.
+     - loses margin at a crossing
+     - Switched sinks open at their source when off, so their leakage stays
+       off the nodes; the loops drive half of each Gm3 and Gm4 sink, and the
+       fixed shares (0.70 and 0.45 of the tail) leave the loops the board
+       load and the mirror error to cover.
+     - ``signoff/crossing.toml``: headroom, trim and start-up with the
+       macro's rows at that corner (the trim ratio still misses there, and
+       is listed in ``signoff/pending``)
+   * - 36
+     - The step's 1% band was centred on the block's static level, and the
+       quarter word was held only 62 ns, so node x started off its steady
+       state.
+     - loses truth of step_every_corner
+     - The band is centred on the run's own final level; the filter starts
+       from the block's code-9 operating point and the DAC nets are held at
+       their code-9 levels while the logic leaves reset.
+     - ``macro_step`` (settle_us; start_offset_pct, row
+       step_start_settled; final_error_pct, row step_final_level)
+   * - 37
+     - The model's SFDR ran on designed parameters (C1 22.8 pF against 35.5
+       pF extracted at tt, Gx 0 against 105 uS).
+     - loses truth of a stretch row
+     - model_sfdr runs its own block runs at every corner and redraws the
+       cell currents at 0.25% about the extracted mean; the seed sweep reads
+       the parameters of a model_sfdr run at tt.
+     - ``model_sfdr`` at every corner; ``make model-sfdr-sweep``
+   * - 38
+     - The unit bench loaded a cell at mid code only; with 30 cells on the
+       load side the cascode keeps 36.8 mV, not the 46.8 mV printed.
+     - loses truth of cell_cascode_headroom
+     - The cell is run with its loads as at code 1 and as at code 30, and
+       the worse margin is printed.
+     - ``unit`` (cell_source_headroom, cell_cascode_headroom)
+   * - 39
+     - The trim procedure refused every capture with a digitiser's noise,
+       because its settling test took the peak-to-peak of the raw tail.
+     - blocks production use
+     - Open: the production trim is not built yet.
+     - listed in ``signoff/pending``
+   * - 40
+     - One trim at 27 C does not hold over temperature: the cutoff at a
+       fixed code falls about 7.8% from -40 to 125 C at ss.
+     - loses the product's purpose
+     - Open: the production trim is not built yet.
+     - listed in ``signoff/pending``
+   * - 41
+     - Flicker noise set the noise corner near 100 kHz: 209 to 390
+       nV/rtHz at 1 kHz against the oscillator's budget of 63 nV/rtHz, and
+       71 to 131 nV/rtHz at 10 kHz against 112.
+     - loses the product's purpose
+     - Tails, fixed sinks and the core's mirrors 8 um long, Gm3 and Gm4
+       pairs of 20 um2; 10 kHz met, 1 kHz improved to 178 nV/rtHz and
+       listed after three attempts.
+     - ``noise`` (rows noise_10k and noise_1k at codes 0, 6 and 15, the
+       contributors at 1 kHz; noise_100 printed)
+   * - 42
+     - The two mismatch rows ran the same 20 sweeps of the extracted array
+       twice.
+     - costs CI time
+     - The row stands once, in the drawn array's configuration.
+     - ``array_mc`` (row array_unit_mismatch)
+
+8 Review of the plan beyond the specification
+=============================================
+
+The plan for close-in noise, linearity, the production trim, the DEM mode
+and the drawn filter was read against the landed schematics, the kit's
+resistor models and the CI logs, by arithmetic. The findings that bear on
+the transconductors are listed in the following table. Those on the
+production trim come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - Gate area added to the sinks loads the common-mode amplifiers and the
+       bias lines: 1.5 times the Gm4 sink area gives 52.6 degrees of output
+       loop margin, and VBN charged by 10 uA takes about 26 us at 24 times
+       the area.
+     - breaks rows that hold
+     - The amplifiers drive only the loop sinks, which stay 4 um long (6 um
+       loop sinks gave 47.2 degrees); MP1 and MP3 branches carry 80 and 40 uA
+       to charge VBP and VBN.
+     - ``cm_loop`` at codes 0, 6 and 15; ``startup``; ``power``
+   * - 44
+     - More degeneration is not a noise lever: with Gm fixed by the cutoff a
+       pair's flicker passes through Gm, and the tails' share of the output
+       noise rises as gm R / (gm R + 2); rppd has flicker noise wherever it
+       carries DC current.
+     - blocks the 1 kHz goal
+     - Length of the current sources and area of the pairs are the levers;
+       the degeneration resistors carry no DC current.
+     - ``noise`` contributors at 1 kHz
