@@ -39,11 +39,13 @@ iin 0 dacp dc 0 ac 1u
 set num_threads=1
 
 * ---- noise groups -------------------------------------------------------
-set stages = ( 1 1b 2 2b 3 4 )
+* Stage names start with a letter, because braces read a leading 1b as the
+* number 1.
+set stages = ( g1 g1b g2 g2b g3 g4 )
 set segments = ( 14 8 4 2 1 )
 set groups = ( )
 foreach stage $stages
-  set groups = ( $groups gm{$stage}_pair gm{$stage}_tails gm{$stage}_resistors gm{$stage}_fixed_sinks gm{$stage}_loop_sinks )
+  set groups = ( $groups {$stage}_pair {$stage}_tails {$stage}_resistors {$stage}_fixed_sinks {$stage}_loop_sinks )
 end
 set groups = ( $groups x_cm_amplifier out_cm_amplifier x_reference bias_core dac_loads )
 
@@ -79,17 +81,17 @@ foreach code 0 6 15
 
   * ---- noise power by group ---------------------------------------------
   foreach stage $stages
-    let gm{$stage}_pair = 0
-    let gm{$stage}_tails = 0
-    let gm{$stage}_resistors = 0
-    let gm{$stage}_fixed_sinks = 0
-    let gm{$stage}_loop_sinks = 0
+    let {$stage}_pair = 0
+    let {$stage}_tails = 0
+    let {$stage}_resistors = 0
+    let {$stage}_fixed_sinks = 0
+    let {$stage}_loop_sinks = 0
     foreach segment $segments
-      let gm{$stage}_pair = gm{$stage}_pair + onoise_n.xf.xb.xg{$stage}.xmpp{$segment}.nsg13_lv_pmos^2 + onoise_n.xf.xb.xg{$stage}.xmpn{$segment}.nsg13_lv_pmos^2
-      let gm{$stage}_tails = gm{$stage}_tails + onoise_n.xf.xb.xg{$stage}.xmtp{$segment}.nsg13_lv_pmos^2 + onoise_n.xf.xb.xg{$stage}.xmtn{$segment}.nsg13_lv_pmos^2
-      let gm{$stage}_resistors = gm{$stage}_resistors + onoise_n.xf.xb.xg{$stage}.xr{$segment}.nr1^2
-      let gm{$stage}_fixed_sinks = gm{$stage}_fixed_sinks + onoise_n.xf.xb.xg{$stage}.xmfp{$segment}.nsg13_lv_nmos^2 + onoise_n.xf.xb.xg{$stage}.xmfn{$segment}.nsg13_lv_nmos^2
-      let gm{$stage}_loop_sinks = gm{$stage}_loop_sinks + onoise_n.xf.xb.xg{$stage}.xmlp{$segment}.nsg13_lv_nmos^2 + onoise_n.xf.xb.xg{$stage}.xmln{$segment}.nsg13_lv_nmos^2
+      let {$stage}_pair = {$stage}_pair + onoise_n.xf.xb.x{$stage}.xmpp{$segment}.nsg13_lv_pmos^2 + onoise_n.xf.xb.x{$stage}.xmpn{$segment}.nsg13_lv_pmos^2
+      let {$stage}_tails = {$stage}_tails + onoise_n.xf.xb.x{$stage}.xmtp{$segment}.nsg13_lv_pmos^2 + onoise_n.xf.xb.x{$stage}.xmtn{$segment}.nsg13_lv_pmos^2
+      let {$stage}_resistors = {$stage}_resistors + onoise_n.xf.xb.x{$stage}.xr{$segment}.nr1^2
+      let {$stage}_fixed_sinks = {$stage}_fixed_sinks + onoise_n.xf.xb.x{$stage}.xmfp{$segment}.nsg13_lv_nmos^2 + onoise_n.xf.xb.x{$stage}.xmfn{$segment}.nsg13_lv_nmos^2
+      let {$stage}_loop_sinks = {$stage}_loop_sinks + onoise_n.xf.xb.x{$stage}.xmlp{$segment}.nsg13_lv_nmos^2 + onoise_n.xf.xb.x{$stage}.xmln{$segment}.nsg13_lv_nmos^2
     end
   end
   let x_cm_amplifier = 0

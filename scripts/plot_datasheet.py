@@ -5,7 +5,7 @@
 # Reads what the benches wrote in their run folders and draws four small PNGs:
 #   step_corners.png    whole-macro step (macro_step.txt) at every corner
 #   response_codes.png  filter response at trim codes 0, 6 and 15 (noise bench)
-#   noise_spectrum.png  output noise at code 6 and its three largest groups
+#   noise_spectrum.png  output noise at code 0, its largest groups, the budget
 #   trim_law.png        cutoff against code: designed law and the transistors
 # A missing or malformed file stops the script, so no plot is made from part
 # of a run.
@@ -24,6 +24,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CODES = (0, 6, 15)
 NOMINAL_CODE = 6
+NOISE_CODE = 0             # the noisiest code, with the least Gm
+NOISE_CORNER = "ss_hot"    # the noisiest corner
+SPEC_NOISE_NV = 80
+# The oscillator's own noise as a tuning-input density (reference thesis,
+# section 4.1.1): frequency (Hz), nV/rtHz
+OSCILLATOR_BUDGET = ((100, 100), (1e3, 63), (10e3, 112))
 FIXED_UNITS = 14           # designed law: cutoff in proportion to 14 + code
 STEP_AT_S = 200e-9         # word step of the macro_step bench
 SIZE = (5.0, 3.2)
@@ -137,24 +143,28 @@ def plot_response(runs, out):
 
 
 def plot_noise(runs, out):
-    paths = files_by_corner(runs, "noise", f"noise_code{NOMINAL_CODE}.txt")
-    names, values = table(paths["tt"])
+    paths = files_by_corner(runs, "noise", f"noise_code{NOISE_CODE}.txt")
+    names, values = table(paths[NOISE_CORNER])
     if names[:2] != ["frequency", "onoise_spectrum"] or len(names) != values.shape[1]:
-        raise PlotError(f"{paths['tt']}: header is not frequency, onoise_spectrum and the groups")
+        raise PlotError(f"{paths[NOISE_CORNER]}: header is not frequency, onoise_spectrum and the groups")
     frequency = values[:, 0]
-    point = int(np.argmin(np.abs(frequency - 100e3)))
+    point = int(np.argmin(np.abs(frequency - 1e3)))
     groups = sorted(range(2, len(names)), key=lambda column: values[point, column], reverse=True)[:3]
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
         _, other = table(paths[corner])
-        axis.loglog(other[:, 0], other[:, 1] * 1e9, linewidth=1.2 if corner == "tt" else 0.6,
+        axis.loglog(other[:, 0], other[:, 1] * 1e9, linewidth=1.2 if corner == NOISE_CORNER else 0.6,
                     label=f"total, {corner}")
     for column in groups:
-        axis.loglog(frequency, np.sqrt(values[:, column]) * 1e9, "--", linewidth=0.8, label=f"{names[column]}, tt")
-    axis.axvline(100e3, color="grey", linewidth=0.5)
+        axis.loglog(frequency, np.sqrt(values[:, column]) * 1e9, "--", linewidth=0.8,
+                    label=f"{names[column]}, {NOISE_CORNER}")
+    budget = np.array(OSCILLATOR_BUDGET)
+    axis.loglog(budget[:, 0], budget[:, 1], "kv", markersize=5, label="oscillator budget")
+    axis.loglog([100e3], [SPEC_NOISE_NV], "ks", markersize=4, label="specification, 100 kHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    finish(figure, axis, out / "noise_spectrum.png", f"Output noise, DAC at mid code, trim code {NOMINAL_CODE}, .noise")
+    finish(figure, axis, out / "noise_spectrum.png",
+           f"Output noise, DAC at mid code, trim code {NOISE_CODE}, .noise")
 
 
 def plot_trim_law(runs, out):
