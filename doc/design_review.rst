@@ -478,7 +478,7 @@ listed in the following table.
        71 to 131 nV/rtHz at 10 kHz against 112.
      - loses the product's purpose
      - Tails, fixed sinks and the core's mirrors 8 um long, Gm3 and Gm4
-       pairs of 20 um2; 10 kHz met, 1 kHz improved to 178 nV/rtHz and
+       pairs of 20 um2; 10 kHz met, 1 kHz improved to 184 nV/rtHz and
        listed after three attempts.
      - ``noise`` (rows noise_10k and noise_1k at codes 0, 6 and 15, the
        contributors at 1 kHz; noise_100 printed)

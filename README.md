@@ -40,149 +40,177 @@ pair's limit does.
 
 The following table is the `spec` table of the `signoff run` of
 `signoff/delta_tune.toml` made by `.ci/run` on a clean clone of commit
-4e0ce11. "Worst" is the worst value over the corners, samples and points
+aa729b6. "Worst" is the worst value over the corners, samples and points
 that the row covers. The last column says what was simulated. Every bench that
-holds the DAC (unit_mc, trim, noise, cm_loop, startup, headroom, power, the
-whole-macro step and the model bench) simulates the extracted array (Magic,
+holds the DAC (trim, noise, cm_loop, startup, headroom, power, the whole-macro
+step and the two model benches) simulates the extracted array (Magic,
 capacitance only) inside otherwise schematic blocks. The unit bench runs one
-unit cell from its schematic with estimated local wire loads, and the HD3
-bench runs the filter alone. signoff calls those rows "met on the schematic"
-because the bias, core and filter have no layout. The model rows come from
-the real-number model (model_cutoff compares it with the transistors at the
-same corner and code), the logic rows from the RTL in Icarus Verilog inside
-the model, and the flow rows from the routed logic of the stock OpenROAD
-flow, timed by OpenSTA with the flow's extracted parasitics at its slow and
-fast Liberty corners (printed under tt, because the flow does not take the
-analog corners).
+unit cell from its schematic with estimated local wire loads, loaded as at
+codes 1 and 30, and the HD3 bench runs the filter alone. signoff calls those
+rows "met on the schematic" because the bias, core and filter have no layout.
+The model rows come from the real-number model (model_cutoff compares it with
+the transistors at the same corner and code), the logic rows from the RTL in
+Icarus Verilog inside the model, and the flow rows from the routed logic of
+the stock OpenROAD flow, timed by OpenSTA with the flow's extracted parasitics
+at its slow and fast Liberty corners (printed under tt, because the flow does
+not take the analog corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| unit current mismatch sigma(I)/I over the 31 cells of each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14906 | % | tt temp=-40 vdd=1.08, mean of 10 samples | 0.11184 | 0.14906 | met on the schematic |
-| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 0.96579 | MHz | ff_cold sample 1 | 0.96579 | 1.0297 | met on the schematic |
-| in-band differential output noise at 100 kHz, DAC at mid code, estimated from .noise | at most 80 | 61.113 | nV/rtHz | ss_hot | 33.393 | 61.113 | met on the schematic |
-| phase margin of each common-mode loop | at least 55 | 60.721 | deg | ff_cold | 60.721 | 104.26 | met on the schematic |
-| HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -41.716 | dBc | ss_cold | -53.322 | -41.716 | missed on the schematic (stretch) |
-| each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99614 | 1.0166 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0501 | us | tt | 1.0501 | 1.0501 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1146 | us | ss_cold | 1.0289 | 1.1146 | met on the schematic |
-| settled differential output step for the same word step | at least 0.08 | 0.10292 | V | ff_cold | 0.10292 | 0.12649 | met on the schematic |
-| analog supply power at mid code with the clock running, from a transient | at most 2 | 1.4351 | mW | tt | 1.4351 | 1.4351 | met on the schematic |
-| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.2862 | % | ss_hot | 0.97149 | 1.2862 | met on the schematic |
-| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 71.169 | dBc | tt | 71.169 | 71.169 | missed (stretch) |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0252 | MHz | tt sample 2 | 0.98101 | 1.0252 | met on the schematic |
+| in-band differential output noise at 100 kHz, DAC at mid code, estimated from .noise | at most 80 | 59.146 | nV/rtHz | ss_hot | 31.573 | 59.146 | met on the schematic |
+| phase margin of each common-mode loop | at least 55 | 60.554 | deg | ss_cold | 60.554 | 85.329 | met on the schematic |
+| HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -63.932 | dBc | ss_cold | -67.178 | -63.932 | met on the schematic (stretch) |
+| each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99385 | 1.0166 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0954 | us | tt | 1.0954 | 1.0954 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.2023 | us | ss_cold | 1.0888 | 1.2023 | met on the schematic |
+| settled differential output step for the same word step | at least 0.08 | 0.10439 | V | ff_cold | 0.10439 | 0.12915 | met on the schematic |
+| analog supply power at mid code with the clock running, from a transient | at most 2 | 1.8744 | mW | tt | 1.8744 | 1.8744 | met on the schematic |
+| model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.5102 | % | ss_hot | 1.1838 | 1.5102 | met on the schematic |
+| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 71.131 | dBc | ss_cold | 71.131 | 71.167 | missed on the schematic (stretch) |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | setup slack at 122.88 MHz with a 5% derate, printed for the slow and the fast corner | at least 0 | 2.0567 | ns | tt | 2.0567 | 3.2024 | met |
 | hold slack with a 5% derate, printed for the slow and the fast corner | at least 0 | 0.1027 | ns | tt | 0.1027 | 0.3142 | met |
 | detailed-route DRC and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| switch gate crossing above VSSA on every transition of a unit cell | at most 0.15 | 0.0058079 | V | ff_cold | 0.0034447 | 0.0058079 | met on the schematic |
-| highest voltage of the switch common node of a unit cell | at most 0.71 | 0.62944 | V | ss_cold | 0.53907 | 0.62944 | met on the schematic |
-| saturation margin of the cell's current source at the worst point of the transient | at least 0 | 38.032 | mV | ss_cold | 38.032 | 46.163 | met on the schematic |
-| saturation margin of the cell's cascode at the worst point of the transient | at least 0 | 46.811 | mV | ss_hot | 46.811 | 411.69 | met on the schematic |
-| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 1 |  | ff_cold sample 1 | 1 | 11 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.4011 | % | ss_hot sample 4 | -0.24724 | 0.4011 | met on the schematic |
-| start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0098094 | % | ss_hot | 2.8264e-06 | 0.0098094 | met on the schematic |
-| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.609 | mV | ss_hot | -10.609 | -1.9017 | met on the schematic |
-| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 1.0206 | MHz | ff_cold | 1.0079 | 1.0206 | met on the schematic |
-| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.42744 | % | ss_cold | 0.086111 | 0.42744 | met on the schematic |
-| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.35722 | % | ss_cold | 0.0070328 | 0.35722 | met on the schematic |
-| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 197.31 | ps | ff_cold | 197.31 | 407.76 | met on the schematic |
+| switch gate crossing above VSSA on every transition of a unit cell, loads as at code 1 and at code 30 | at most 0.15 | 0.0058353 | V | ff_cold | 0.0037958 | 0.0058353 | met on the schematic |
+| highest voltage of the switch common node of a unit cell, loads as at code 1 and at code 30 | at most 0.71 | 0.63839 | V | ss_cold | 0.54935 | 0.63839 | met on the schematic |
+| saturation margin of the cell's current source at the worst point of the transient, loads as at code 1 and at code 30 | at least 0 | 37.537 | mV | ss_cold | 37.537 | 45.787 | met on the schematic |
+| saturation margin of the cell's cascode at the worst point of the transient, loads as at code 1 and at code 30 | at least 0 | 36.748 | mV | ss_hot | 36.748 | 403.87 | met on the schematic |
+| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 2 |  | ff_cold sample 1 | 2 | 10 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.82013 | % | ss_hot sample 1 | -0.30081 | 0.82013 | met on the schematic |
+| differential output noise at 10 kHz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 112 | 79.04 | nV/rtHz | ss_hot | 43.45 | 79.04 | met on the schematic |
+| differential output noise at 1 kHz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 63 | 184.12 | nV/rtHz | ss_hot | 100.4 | 184.12 | missed on the schematic |
+| differential output noise at 100 Hz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 100 | 557.18 | nV/rtHz | ss_hot | 303.29 | 557.18 | missed on the schematic (stretch) |
+| start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0019222 | % | ss_hot | 4.9035e-07 | 0.0019222 | met on the schematic |
+| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.056 | mV | ss_hot | -10.056 | 0.4 | met on the schematic |
+| least current of a Gm1 pair half over the HD3 tone, as a share of its mean | at least 50 | 67.389 | % | ss_cold | 67.389 | 79.94 | met on the schematic |
+| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 0.96982 | MHz | ss_cold | 0.96982 | 1.0118 | met on the schematic |
+| whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.51616 | % | ss_cold | 0.16702 | 0.51616 | met on the schematic |
+| whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.021756 | % | ss_hot | 0.014956 | 0.021756 | met on the schematic |
+| node x and the output against the block's static levels at code 9, each a mean over the four clocks before the step, as a share of the output step | at most 0.1 | 0.047551 | % | ss_hot | 0.028392 | 0.047551 | met on the schematic |
+| least time from a rising clock edge at the latches to a data edge at their inputs, through the whole step run | at least 50 | 197.36 | ps | ff_cold | 197.36 | 410.2 | met on the schematic |
 | clocks on which the 31 latch outputs differ from the code they must show, just before each rising and each falling edge, through the whole step run | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 10.748 | mV | ff_cold temp=125 vdd=1.32 | 10.748 | 71.99 | met on the schematic |
-| saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 32.288 | mV | ff_cold temp=125 vdd=1.08 | 32.288 | 260 | met on the schematic |
-| saturation margin of the Gm2 to Gm4 pairs with the DAC at code 1 and at code 30 | at least 0 | 93.762 | mV | ff_cold temp=125 vdd=1.08 | 93.762 | 283.02 | met on the schematic |
-| saturation margin of every conducting tail of Gm1 to Gm4 with the DAC at code 1 and at code 30 | at least 0 | 15.849 | mV | ss_hot temp=125 vdd=1.08 | 15.849 | 402.47 | met on the schematic |
-| saturation margin of the Gm4 sinks on the output with the DAC at code 1 and at code 30 | at least 0 | 13.476 | mV | ff_cold temp=125 vdd=1.08 | 13.476 | 126.11 | met on the schematic |
-| saturation margin of the loop-driven sinks with the DAC at code 1 and at code 30 | at least 0 | 13.476 | mV | ff_cold temp=125 vdd=1.08 | 13.476 | 126.11 | met on the schematic |
+| saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 7.3722 | mV | ff_cold temp=125 vdd=1.32 | 7.3722 | 108.71 | met on the schematic |
+| saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 36.878 | mV | ff_cold temp=125 vdd=1.08 | 36.878 | 214.31 | met on the schematic |
+| saturation margin of the Gm2 to Gm4 pairs with the DAC at code 1 and at code 30 | at least 0 | 99.363 | mV | ff_cold temp=125 vdd=1.08 | 99.363 | 320.48 | met on the schematic |
+| saturation margin of every conducting tail of Gm1 to Gm4 with the DAC at code 1 and at code 30 | at least 0 | 17.351 | mV | ss_hot temp=125 vdd=1.08 | 17.351 | 424.32 | met on the schematic |
+| saturation margin of the Gm4 sinks on the output with the DAC at code 1 and at code 30 | at least 0 | 9.6708 | mV | ff_cold temp=125 vdd=1.08 | 9.6708 | 119.44 | met on the schematic |
+| saturation margin of the loop-driven sinks with the DAC at code 1 and at code 30 | at least 0 | 11.627 | mV | ff_cold temp=125 vdd=1.08 | 11.627 | 121.16 | met on the schematic |
 
 The drawn array has its own configuration, `signoff/dt_array.toml`, whose
-results in the same CI run are the following.
+row (the only unit-mismatch row) gave the following in the same CI run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | unit current mismatch sigma(I)/I over the 31 cells of the drawn and extracted array, each sample, pooled over the samples, at 1.08 V | at most 0.25 | 0.14906 | % | tt temp=-40 vdd=1.08, mean of 10 samples | 0.11184 | 0.14906 | met |
 
-The noise figure is an estimate from `.noise` with every cell static at mid
+The noise figures are estimates from `.noise` with every cell static at mid
 code, because ngspice has no periodic noise analysis and its devices are
-silent in transient. It is printed at trim codes 0, 6 and 15. HD3, a stretch
-row, is missed at ss_cold, where the Gm1 pair's current falls to 30% of its
-mean over the tone. The model's SFDR, a stretch row, is missed at its fixed
-seed; the datasheet gives its yield over 200 seeds. Extraction is capacitance
-only, so the DC rows on the extracted array see no wire resistance. The layout
+silent in transient. They are printed at trim codes 0, 6 and 15, at 100 Hz,
+1 kHz, 10 kHz and 100 kHz. The rows at 1 kHz and 10 kHz are the project's:
+they hold the oscillator's own noise as seen at its tuning input (reference
+thesis, section 4.1.1 and its conversion table), 63 nV/rtHz at 1 kHz and
+112 nV/rtHz at 10 kHz, and 100 nV/rtHz at 100 Hz as a stretch row. The
+10 kHz row is met. The 1 kHz row is missed at 184 nV/rtHz (390 in the first
+landing) after three recorded attempts (`doc/attempts/`), and stands in
+`signoff/pending`; the largest contributors at 1 kHz are the Gm4 and Gm3
+pairs and the loop sinks, whose sizes are held by the trim ratio and by the
+common-mode loops' phase margin (doc/failures.md, section 7). HD3, a stretch
+row, is now met at every corner with Gm1 built from two cells, and the least
+current of a Gm1 pair half over the tone is printed as its own row. The
+model's SFDR, a stretch row, is missed at its fixed seed at every corner; the
+datasheet gives its yield over 200 seeds. Extraction is capacitance only, so
+the DC rows on the extracted array see no wire resistance. The layout
 script's comment gives the worst VDDA drop between two sites, from the kit's
 sheet resistances, as 31 uV with the port fed at its middle and 39 uV fed at
-both ends (the plan allows 0.1 mV, or 0.08% of a unit current).
+both ends (0.03% of a unit current at the source's gm/I of 8 per volt,
+against the plan's 0.1 mV, or 0.08%).
 
-All four planted faults were caught in the same run: the start-up sense device
+The whole-macro step starts from the block's operating point at code 9, and
+the bench holds the DAC nets at their code-9 levels through an ideal switch
+until 136 ns, while the logic leaves reset, so that the reset code does not
+reach the filter. The switch is open (1 TOhm) from then on, 64 ns before the
+step and through the whole measured window. Settling is judged on the run's
+own final level; the bench also prints the settling time against the block's
+static level at code 22 (1.04 to 1.12 us in this run).
+
+The configuration `signoff/crossing.toml` holds a crossing of the
+specification's ranges outside the sign-off corners, ff at 125 C and 1.08 V
+with high resistors and capacitors, with the headroom, trim and start-up
+benches and the macro's rows on them. Its results in the same CI run are the
+following. The trim ratio error is listed in `signoff/pending`: the `.ac`
+cutoffs there keep the designed ratio within 0.35% from code 6 to code 12,
+but the block capture's fitted cutoff reads 2.4% under the `.ac` cutoff at the
+same code.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| saturation margin of the Gm1 pair with the DAC at code 1 and at code 30 | at least 0 | 23.693 | mV | ff_hot_high_passives | 23.693 | 23.693 | met on the schematic |
+| saturation margin of the fixed NMOS sinks on node x with the DAC at code 1 and at code 30 | at least 0 | 17.192 | mV | ff_hot_high_passives | 17.192 | 17.192 | met on the schematic |
+| saturation margin of the Gm2 to Gm4 pairs with the DAC at code 1 and at code 30 | at least 0 | 10.561 | mV | ff_hot_high_passives | 10.561 | 10.561 | met on the schematic |
+| saturation margin of every conducting tail of Gm1 to Gm4 with the DAC at code 1 and at code 30 | at least 0 | 120.77 | mV | ff_hot_high_passives | 120.77 | 120.77 | met on the schematic |
+| saturation margin of the Gm4 sinks on the output with the DAC at code 1 and at code 30 | at least 0 | 47.239 | mV | ff_hot_high_passives | 47.239 | 47.239 | met on the schematic |
+| saturation margin of the loop-driven sinks with the DAC at code 1 and at code 30 | at least 0 | 17.601 | mV | ff_hot_high_passives | 17.601 | 17.601 | met on the schematic |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0403 | MHz | ff_hot_high_passives sample 3 | 1.0039 | 1.0403 | met on the schematic |
+| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 12 |  | ff_hot_high_passives sample 3 | 11 | 12 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 2.1787 | % | ff_hot_high_passives sample 1 | 2.0165 | 2.1787 | missed on the schematic |
+| each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0076 |  | ff_hot_high_passives | 0.99959 | 1.0076 | met on the schematic |
+| start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.021046 | % | ff_hot_high_passives | 0.021046 | 0.021046 | met on the schematic |
+| output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -17.166 | mV | ff_hot_high_passives | -17.166 | -17.166 | met on the schematic |
+
+The planted faults were caught in the same CI run: the start-up sense device
 drawn at a tenth of its width (row startup_release), the second error-feedback
 coefficient 1 in place of 2 (row logic_bench), the 8-unit trim segment of Gm3
 and Gm4 drawn at 1 unit (row model_own_cutoff) and the array's dummies left
 floating (LVS of `signoff/dt_array.toml`).
 
-That CI run passed: `signoff run` ended in SIGNOFF PASS for
-`signoff/delta_tune.toml`, `signoff/dt_array.toml` and `signoff/crossing.toml`,
-and `make test` passed. The commit after it changes only the README, the
-datasheet, its plots and `signoff/pending` (the rows that this run closed), and
-CI was not run again on it. Against the CI run of commit aada287, which the
-earlier datasheet quoted, the whole-macro step now integrates by the
-trapezoidal rule, and its rows moved: the settling times by up to 1.0% (1.1254
-to 1.1146 us at ss_cold), the final level from 0.28 to 0.43% of the step, the
-level before the step from 0.44 to 0.36%, and the hold margin at ff_cold from
-175 to 197 ps. Of the other rows, trim_ratio moved from 0.40208 to 0.4011% at
-ss_hot, sample 4 (its operating point at the returned code now starts from
-that code's nodesets), and the rest by 0.01% or less.
-
-Figures not yet met are listed in `signoff/pending`, which CI prints. The
-datasheet, `doc/datasheet.md`, gives every row with its figure, its corner and
-its source, the main curves, and the trim procedure for the tester.
+That CI run ended in SIGNOFF OPEN for `signoff/delta_tune.toml` and
+`signoff/crossing.toml`, whose failing rows are all in `signoff/pending`, and
+SIGNOFF PASS for `signoff/dt_array.toml`; `make test` passed. Only SIGNOFF
+PASS is signed off. Figures not yet met are listed in `signoff/pending`, which
+CI prints. The datasheet, `doc/datasheet.md`, gives every row with its figure,
+its corner and its source, the main curves, and the trim procedure for the
+tester.
 
 ### 1.1 Run time
 
-The same CI run took 31 minutes of wall time on 8 cores and 191
-core-minutes of user time (`time bash .ci/run`: real 30m54s, user 190m51s),
-within the budget of 200 core-minutes that lets a machine with 2 cores finish
-inside the 120-minute limit of CI, and within the 45 minutes of wall time
-allowed on 8 cores. The margin on the core-minutes is 5%. The whole-macro step
-at four corners and the 40 array sweeps of the two mismatch rows take the
-largest share: about 86 core-minutes, estimated from single runs made while
-the benches were changed (about 13.5 core-minutes a corner of the step, 0.8 a
-sweep), not measured in the CI run.
-
-A second CI run, on a clean clone of commit 40b535e (which takes an unused
-variable out of the trim bench and changes docs), passed with the same figure
-in every row of both tables and took 29.5 minutes of wall time and 177
-core-minutes (real 29m31s, user 176m55s); the planted faults took 288 s. The three configurations run side by side. The bench run times
-are the following, in wall-clock minutes while the runs shared the 8 cores,
-from the dates of each run's files. The planted faults took 279 s of wall time
-in `signoff/delta_tune.toml` and 12 s in `signoff/dt_array.toml`, as signoff
-printed.
+The same CI run took 20.3 minutes of wall time on 8 cores and 128 core-minutes of user time
+(`time bash .ci/run`), within the budget of 200 core-minutes that lets a
+machine with 2 cores finish inside the 120-minute limit of CI, and within the
+30 minutes of wall time aimed at on 8 cores. The three configurations run
+side by side, and the planted faults took 180 s of wall time in
+`signoff/delta_tune.toml` and 7 s in `signoff/dt_array.toml`, as signoff
+printed. The bench run times are the following, in wall-clock minutes while
+the runs shared the 8 cores, from the dates of each run's files.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| cm_loop (delta_tune) | 4 | 2.5 | 8.5 |
-| filter_hd3 (delta_tune) | 4 | 1.3 | 4.7 |
-| flow (delta_tune) | 1 | 3.6 | 3.6 |
-| headroom (delta_tune) | 16 | 0.4 | 4.9 |
-| logic (delta_tune) | 1 | 0.8 | 0.8 |
-| macro_step (delta_tune) | 4 | 13.3 | 52.3 |
-| model (delta_tune) | 4 | 2.9 | 10.4 |
-| model_sfdr (delta_tune) | 4 | 0.0 | 0.1 |
-| noise (delta_tune) | 4 | 1.7 | 6.4 |
-| power (delta_tune) | 1 | 3.4 | 3.4 |
-| startup (delta_tune) | 4 | 1.2 | 4.4 |
-| trim (delta_tune) | 16 | 1.9 | 21.4 |
-| unit (delta_tune) | 4 | 0.3 | 1.0 |
-| unit_mc (delta_tune) | 20 | 4.3 | 56.6 |
-| array_mc (dt_array) | 20 | 4.2 | 57.3 |
-| headroom (crossing) | 1 | 0.8 | 0.8 |
+| cm_loop (delta_tune) | 4 | 8.2 | 14.3 |
+| filter_hd3 (delta_tune) | 4 | 0.9 | 3.3 |
+| flow (delta_tune) | 1 | 1.9 | 1.9 |
+| headroom (delta_tune) | 16 | 0.3 | 3.3 |
+| logic (delta_tune) | 1 | 0.4 | 0.4 |
+| macro_step (delta_tune) | 4 | 9.9 | 39.0 |
+| model (delta_tune) | 4 | 1.8 | 6.3 |
+| model_sfdr (delta_tune) | 4 | 1.7 | 6.1 |
+| noise (delta_tune) | 4 | 2.5 | 9.4 |
+| power (delta_tune) | 1 | 2.3 | 2.3 |
+| startup (delta_tune) | 4 | 0.9 | 3.4 |
+| trim (delta_tune) | 16 | 2.2 | 30.6 |
+| unit (delta_tune) | 4 | 0.3 | 1.2 |
+| array_mc (dt_array) | 20 | 3.1 | 40.9 |
+| headroom (crossing) | 1 | 0.5 | 0.5 |
+| startup (crossing) | 1 | 2.1 | 2.1 |
+| trim (crossing) | 4 | 1.9 | 7.7 |
 
-The run before it, of commit aada287, took 47 minutes and 279 core-minutes.
-Three changes brought the time down, each recorded in `doc/failures.md`:
-every operating point with the cell array now starts from nodesets on the
-array's logic nets at the code that the lines hold (and on VCMX, VCMO and the
-loop nets) and converges from a plain Newton start in place of gmin stepping;
-a bench that moves the code or the trim code sets it by `alterparam` and
-`reset`, so that the start levels follow; and the whole-macro step integrates
-by the trapezoidal rule.
+An earlier CI run of this work, on commit 6094e81, gave the same figure in
+every row and took 17.3 minutes and 119 core-minutes, but failed: the two
+planted faults in the transconductor schematics no longer applied to the new
+cells, and the 1 kHz row named its three attempts in a form that signoff does
+not read. Both were mended in commit aa729b6. The unit-mismatch sweeps now run
+once, in the drawn array's configuration, where the first landing ran them
+twice.
 
 ## 2 Crossings of the ranges
 
@@ -244,9 +272,9 @@ which builds the netlists, the co-simulation library and the array's GDS,
 runs the `macro_step` bench at tt (block capture, trim procedure, then the
 whole macro stepped from 0x4000 to 0xC000 with the extracted array), and writes
 `build/step_tt.png`. The committed copy, `doc/step_tt.png`, was made by
-`scripts/plot_step.py` from the tt run of the CI run of commit db11404, an
-earlier run than the one of section 1; the datasheet's `doc/step_corners.png`
-holds the step at all four corners from the run of section 1.
+`scripts/plot_step.py` from the tt run of the CI run of section 1, and the
+datasheet's `doc/step_corners.png` holds the step at all four corners from the
+same run.
 
 ![Whole-macro step at tt](doc/step_tt.png)
 
@@ -264,7 +292,7 @@ The other views have their own targets:
 | Command | What it does |
 |---|---|
 | `make model` | builds the real-number model (`model/`, around the RTL) with Verilator |
-| `make model-sfdr-sweep` | runs the model's SFDR over seeds 1 to 200 and writes `doc/model_sfdr_sweep.txt` (a long run, outside CI) |
+| `make model-sfdr-sweep` | runs the `model_sfdr` bench at tt through `signoff sim`, then the model's SFDR over seeds 1 to 200 on its parameters, and writes `doc/model_sfdr_sweep.txt` (outside CI) |
 | `make flow` | runs the stock OpenROAD flow on the modulator and decoder into `build/flow` |
 | `make datasheet-plots` | draws the datasheet's curves in `doc/` from the run folders of a `signoff run` (`RUNS=` names another) |
 
@@ -298,4 +326,4 @@ The folders are the following.
 | `delta_tune/` | trim procedure, model driver and shared bench helpers (Python) |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | pytest suite, its capture files and the planted faults |
-| `doc/` | datasheet, design review, failure log, plots, the model SFDR sweep |
+| `doc/` | datasheet, design review, failure log, the records of the 1 kHz noise attempts (`doc/attempts/`), plots, the model SFDR sweep |

@@ -124,7 +124,7 @@ schematic with the extracted cell array.
 | 1 kHz noise 390 nV/rtHz at ss_hot, code 0 (first attempt at the 63 nV/rtHz goal) | A current source's flicker current goes as its current over L squared, and every tail and sink was 2 um long; the Gm3 and Gm4 pairs were 5 um2 a unit | Tails, sinks and the core's mirror devices 4 um long at the same W/L, the Gm3 and Gm4 pairs 10/2 um: 234 nV/rtHz. Missed |
 | 1 kHz noise 234 nV/rtHz (second attempt) | The same sources, now a quarter of their noise each, and the pairs | Tails and fixed sinks 6 um long, the Gm3 and Gm4 pairs 14/2.8 um: 179 nV/rtHz. Missed |
 | 1 kHz noise 179 nV/rtHz (third attempt) | As before | Tails and fixed sinks 8 um long: 161 nV/rtHz, 10 kHz 71.8 nV/rtHz (limit 112). Missed. The thermal floor of the same filter is about 46 nV/rtHz, so 63 nV/rtHz leaves about 43 nV/rtHz for flicker, a further factor of 14 in noise power, which no gate area within the macro's power and phase margin gives |
-| With the larger pairs of the second and third attempts, the trim ratio error reached +1.2% at ss_hot and -1.2% at ff_cold (project limit 1%) | The gates of switched-off segments load node x and the output more than those of conducting, degenerated ones, so the effective capacitance falls as the code rises; by .ac at codes 1 to 15 the Gm3 and Gm4 pairs at 14/2.8 um and a Gm2 pair twice as wide each added about 0.3 to 0.5% | Gm3 and Gm4 pairs at 10/2 um and the Gm2 pair at its first size (9/2.5 um); the trim ratio row holds (-0.37 to +0.91% over 16 runs), and the 1 kHz noise settles at 178 nV/rtHz at ss_hot, the figure listed in `signoff/pending` |
+| With the larger pairs of the second and third attempts, the trim ratio error reached +1.2% at ss_hot and -1.2% at ff_cold (project limit 1%) | The gates of switched-off segments load node x and the output more than those of conducting, degenerated ones, so the effective capacitance falls as the code rises; by .ac at codes 1 to 15 the Gm3 and Gm4 pairs at 14/2.8 um and a Gm2 pair twice as wide each added about 0.3 to 0.5% | Gm3 and Gm4 pairs at 10/2 um and the Gm2 pair at its first size (9/2.5 um); the trim ratio row holds (-0.30 to +0.82% over 16 runs in CI), and the 1 kHz noise settles at 184 nV/rtHz at ss_hot in CI, the figure listed in `signoff/pending` |
 | With the loop sinks 6 um long as well, the output loop's phase margin fell to 47.2 degrees at ff_cold, code 15 (55.6 degrees with twice the amplifier current) | The loop's second pole is the amplifier diode loaded by the loop sinks' gates, 2.25 times the area | Loop sinks kept at 4 um; they give 23% of the noise power at 1 kHz |
 | Node x and the output sat 33 to 36 mV below their references at ff_cold once the sinks were 4 um long | The amplifier diodes were still 2 um long, and the longer loop sinks have a lower threshold, so they copied more than the diode's current | Amplifier diodes at the loop sinks' length |
 | The Gm4 output sinks sat 28 mV in triode at ff, 125 C, 1.08 V, code 30 | With its fixed sinks on VBN (so that their gate area stays off the output loop), the output loop drove a third of the Gm4 sinks and its error grew to 33 mV | The loop drives half of each Gm4 and Gm3 sink, and the fixed half is drawn at 0.45 of the tail, so that at balance the loop half also covers the board's 2.7 uA a pin: 9.6 mV of margin there |
@@ -132,5 +132,5 @@ schematic with the extracted cell array.
 | The fixed x sinks kept 1.4 mV of margin at ff, 125 C, 1.08 V with 8 um sinks | VBN falls with the longer sinks' lower threshold, and node x follows it, while their saturation voltage does not | The x reference was raised to 55 mV above the sink diode. Once the leakage of switched-off sinks was removed (below), node x rose and the Gm1 pair went 3.8 mV into triode at ff, 125 C, 1.32 V, so the offset settled at 42 mV: 27.0 mV for the x sinks and 11.1 mV for the Gm1 pair |
 | HD3 -41.7 dBc at ss_cold (the specification's stretch row, limit -50) | The Gm1 pair's half current fell to 30% of its mean over the tone, because the core sets the tail as about 1/(mobility R^2), which falls at -40 C and high rppd, while the trim holds Gm1 and so the signal current | Gm1 from two cells, each degenerated 2.4 times more (303 kOhm a unit), so each tail carries half the signal: -61.7 dBc, least half current 63.6% of its mean |
 | Node x sat 30 mV low and the trim ratio error reached 9% at ff, 125 C, 1.08 V with high passives | The sinks of switched-off segments, their gates at VSSA, leak in weak inversion when the threshold falls to about 0.08 V; with long sinks of low threshold that leak reached several per cent of the node's current, and more at low codes | Every switched sink segment has an NMOS switch in its source, opened with its trim bit, so an off segment's sinks float: the x and output levels hold there, and the ratio error fell to 2.9% |
-| The Gm2 tails kept 2.3 mV of margin at ss, 125 C, 1.08 V, code 1 | 8 um tails at 1 uA a finger; the Gm2 pair's gate sits at the output, the highest input of any pair | Every tail, MP1, MP2, MP3, the x reference and the amplifier tails at half the current density (0.5 uA a finger), the core resistor shortened by the square root of 2 to keep 10 uA in MP2: 7.9 mV |
+| The Gm2 tails kept 2.3 mV of margin at ss, 125 C, 1.08 V, code 1 | 8 um tails at 1 uA a finger; the Gm2 pair's gate sits at the output, the highest input of any pair | Every tail, MP1, MP2, MP3, the x reference and the amplifier tails at half the current density (0.5 uA a finger), the core resistor shortened by the square root of 2 to keep 10 uA in MP2: 7.9 mV, and 17.4 mV in CI with the core mirror of the next row |
 | The analog supply power reached 2.01 mW at tt (limit 2.0) with the MP1 branch at 80 uA | The 2 um core mirror MN1, its drain at VBP, copied 20% more than MN2 into every tail | MN1, MN2 and the sense device 8 um long: 1.87 mW |
