@@ -139,10 +139,12 @@ The configuration `signoff/crossing.toml` holds a crossing of the
 specification's ranges outside the sign-off corners, ff at 125 C and 1.08 V
 with high resistors and capacitors, with the headroom, trim and start-up
 benches and the macro's rows on them. Its results in the same CI run are the
-following. The trim ratio error is listed in `signoff/pending`: the `.ac`
-cutoffs there keep the designed ratio within 0.35% from code 6 to code 12,
-but the block capture's fitted cutoff reads 2.4% under the `.ac` cutoff at the
-same code.
+following. The trim ratio error is listed in `signoff/pending`: a small
+step fits within 0.3% of the `.ac` cutoff there, but the code 9 to 22 capture
+reads 2.4% low, because node x has little swing room above its sinks'
+saturation voltage at 125 C. Raising node x by 20 mV brought it to 0.91%, but
+put the Gm1 tails in triode at ss, 125 C, code 30, so it was not kept
+(`doc/failures.md`, section 7).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
