@@ -135,3 +135,4 @@ schematic with the extracted cell array.
 | The Gm2 tails kept 2.3 mV of margin at ss, 125 C, 1.08 V, code 1 | 8 um tails at 1 uA a finger; the Gm2 pair's gate sits at the output, the highest input of any pair | Every tail, MP1, MP2, MP3, the x reference and the amplifier tails at half the current density (0.5 uA a finger), the core resistor shortened by the square root of 2 to keep 10 uA in MP2: 7.9 mV, and 17.4 mV in CI with the core mirror of the next row |
 | The analog supply power reached 2.01 mW at tt (limit 2.0) with the MP1 branch at 80 uA | The 2 um core mirror MN1, its drain at VBP, copied 20% more than MN2 into every tail | MN1, MN2 and the sense device 8 um long: 1.87 mW |
 | The trim ratio error stayed at +2.0 to +2.2% at ff, 125 C, 1.08 V with high passives (project limit 1%), +0.82% at ss_hot | A small step (codes 15 to 17) fits within 0.3% of the `.ac` cutoff there, the code 9 to 22 step reads 2.4% low, and the DAC nodes are flat within 0.07% through it: at 125 C the fixed x sinks need about 0.16 V, so node x, about 0.2 V there, has little room to swing before its low side's sinks leave saturation and slow the step | Not mended (third attempt). Node x 20 mV higher brings the crossing to 0.87 to 0.93% and ss_hot to 0.69%, but the Gm1 pair then needs a larger VSG at ff, 125 C, 1.32 V: with the pair at W/L 2.4 (7.2/3 um) its tails went 8.7 mV into triode at ss, 125 C, 1.08 V, code 30, and at W/L 1.8 by 40.7 mV, so neither was kept; the row stands in `signoff/pending` |
+| The same trim ratio, a fourth try: every fixed sink at half its current density (10 mV less saturation voltage), node x 10 mV higher and the Gm1 pair at 8/2.7 um | Meant to give node x the same room at 125 C with less of the Gm1 pair's margin | At the crossing the x sinks went 13.4 mV and the loop sinks 21.5 mV into triode, and the capture asked for code 17; not kept |
