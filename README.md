@@ -133,7 +133,7 @@ until 136 ns, while the logic leaves reset, so that the reset code does not
 reach the filter. The switch is open (1 TOhm) from then on, 64 ns before the
 step and through the whole measured window. Settling is judged on the run's
 own final level; the bench also prints the settling time against the block's
-static level at code 22 (1.04 to 1.12 us in this run).
+static level at code 22 (1.07 to 1.15 us in this run).
 
 The configuration `signoff/crossing.toml` holds a crossing of the
 specification's ranges outside the sign-off corners, ff at 125 C and 1.08 V
@@ -210,7 +210,10 @@ An earlier CI run of this work, on commit 6094e81, gave the same figure in
 every row and took 17.3 minutes and 119 core-minutes, but failed: the two
 planted faults in the transconductor schematics no longer applied to the new
 cells, and the 1 kHz row named its three attempts in a form that signoff does
-not read. Both were mended in commit aa729b6. The unit-mismatch sweeps now run
+not read. Both were mended in commit aa729b6. A further clean-clone CI run, on commit
+4ff63a5 (which changes only the failure log, the datasheet, this README and
+the reasons in `signoff/pending`), ended the same way with the same figure in
+every row of the three tables and took 17.7 minutes and 111 core-minutes. The unit-mismatch sweeps now run
 once, in the drawn array's configuration, where the first landing ran them
 twice.
 
