@@ -220,8 +220,8 @@ twice.
 ## 2 Crossings of the ranges
 
 The shortest bench of each block was also run once outside CI, by
-`make crossings` on the circuit of this work (the transconductors as in
-section 1), at corners where the specification's ranges cross: ss at -40 C and
+`make crossings` on the circuit of commit 6b4bbbf (unchanged through commit
+aa729b6 of section 1), at corners where the specification's ranges cross: ss at -40 C and
 1.08 V, ff at 125 C and 1.08 V, and the same two with the passives at the
 opposite corner. Each run simulates the schematic blocks with the extracted
 cell array, without mismatch. The headroom bench takes its own points (-40

@@ -10,7 +10,8 @@ schematic with the extracted cell array. Result: 161 nV/rtHz at 1 kHz and
 pairs then moved the trim ratio error to +1.2% at ss_hot and -1.2% at ff_cold
 (project limit 1%), because the gates of switched-off segments load their
 nodes more than conducting ones, so the pairs went back to 10/2 um (Gm3, Gm4)
-and 9/2.5 um (Gm2). The circuit as built gives 184 nV/rtHz at ss_hot.
+and 9/2.5 um (Gm2). The circuit as built gives 184 nV/rtHz at ss_hot in the
+CI run of commit aa729b6.
 
 The thermal floor of the filter is about 46 nV/rtHz in band, so 63 nV/rtHz
 leaves about 43 nV/rtHz for flicker noise, a further factor of about 18 in
