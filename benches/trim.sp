@@ -8,7 +8,13 @@
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vddd=1.2
 .param trim_code=6
-.param code_from=9 code_to=22 t_lines=30n
+.param code_from=13 code_to=18 t_lines=30n
+* The capture's code step, 13 to 18 (48 mV differential at the output), is kept
+* small so that the capture reads the small-signal cutoff that .ac gives: at ff,
+* 125 C, 1.08 V with high passives the step from code 9 to 22 (125 mV) drove
+* node x 2.4% slower than .ac, 11 to 20 by 1.0%, 12 to 19 by 0.58%, 13 to 18 by
+* 0.23% and 15 to 17 by -0.17% (the .ac ratio error alone), so the large-step
+* error goes with the square of the step.
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
@@ -26,7 +32,7 @@ vsrc  iref_src 0 0
 * Clock and thermometer lines through kit cells
 * ============================================================================
 * The latches are transparent while CLK is low. One rising edge at 20 ns
-* closes them, the lines move from code 9 to code 22 at 30 ns, the falling
+* closes them, the lines move from code 13 to code 18 at 30 ns, the falling
 * edge at 40 ns loads the step, and the clock is then held low.
 vclk  clk_src 0 pwl(0 0 20n 0 20.1n {vddd} 40n {vddd} 40.1n 0)
 rclk  clk_src clk_in 50
@@ -100,10 +106,11 @@ if (returned >= 0) & (returned <= 15) & (returned = floor(returned)) & (predicte
   let valid = 1
 end
 
-* ---- block levels and cutoff at the returned code ---------------------
-* The levels at codes 9 and 22 are plain words, read by the whole-macro step,
-* which also starts its filter from every node of the operating point at
-* code 9 (block_op_9.raw).
+* ---- cutoff at the returned code, then the block levels -------------
+* The cutoff is read by .ac about the operating point at the capture's first
+* code. The levels at codes 9 and 22 (the quarter and three-quarter words)
+* are plain words, read by the whole-macro step alone, which also starts its
+* filter from every node of the operating point at code 9 (block_op_9.raw).
 * The trim code, the lines and the start levels of the array and the filter
 * follow their parameters, so each is set by alterparam and the circuit is
 * built again (the run keeps its sample's mismatch). An op after moving the
@@ -116,15 +123,6 @@ if valid = 1
   alterparam trim_code = $returned_code
   reset
   op
-  let outp_9 = v(outp)
-  let outn_9 = v(outn)
-  let xp_9 = v(xf.xb.xp)
-  let xn_9 = v(xf.xb.xn)
-  echo "block level at code 9: outp $&outp_9 outn $&outn_9 xp $&xp_9 xn $&xn_9"
-  if $block_levels = 1
-    set filetype = ascii
-    write block_op_9.raw
-  end
 
   ac dec 50 10k 10meg
   let gain = vdb(outp, outn)
@@ -136,8 +134,22 @@ if valid = 1
   echo "cutoff_mhz = $&cutoff_mhz"
   echo "ratio_error_pct = $&ratio_error"
 
-  * lines 9 to 21 high from the start: code 22
   if $block_levels = 1
+    * lines 0 to 8 high from the start: code 9
+    alterparam code_from = 9
+    alterparam code_to = 9
+    alterparam array_code = 9
+    reset
+    op
+    let outp_9 = v(outp)
+    let outn_9 = v(outn)
+    let xp_9 = v(xf.xb.xp)
+    let xn_9 = v(xf.xb.xn)
+    echo "block level at code 9: outp $&outp_9 outn $&outn_9 xp $&xp_9 xn $&xn_9"
+    set filetype = ascii
+    write block_op_9.raw
+
+    * lines 0 to 21 high from the start: code 22
     alterparam code_from = 22
     alterparam code_to = 22
     alterparam array_code = 22

@@ -431,10 +431,11 @@ listed in the following table.
      - Switched sinks open at their source when off, so their leakage stays
        off the nodes; the loops drive half of each Gm3 and Gm4 sink, and the
        fixed shares (0.70 and 0.45 of the tail) leave the loops the board
-       load and the mirror error to cover.
+       load and the mirror error to cover. The trim capture steps from code
+       13 to 18, not 9 to 22: the larger step drove node x out of its sinks'
+       range at 125 C and read the cutoff 2.4% slow against ``.ac``.
      - ``signoff/crossing.toml``: headroom, trim and start-up with the
-       macro's rows at that corner (the trim ratio still misses there, and
-       is listed in ``signoff/pending``)
+       macro's rows at that corner
    * - 36
      - The step's 1% band was centred on the block's static level, and the
        quarter word was held only 62 ns, so node x started off its steady

@@ -269,11 +269,15 @@ setup, and to hold 0.3 ns after it (`flow/constraint.sdc`).
 The cutoff is trimmed once in production from one step capture.
 
 1. Set TRIM to 6, hold RST_N high and the clock running, and let the output
-   settle at word 0x4000.
-2. Step WORD to 0xC000 and record OUTP and OUTN on a uniform time grid from
+   settle at word 0x6800 (mean code 13.06).
+2. Step WORD to 0x9800 (mean code 17.94, about 47 mV differential at the
+   output) and record OUTP and OUTN on a uniform time grid from
    before the step until the output has settled: at least 100 samples, with
    the last 10% of the record moving by less than 1% of the step. The benches
-   record 3.2 us at 1 GS/s.
+   record 3.2 us at 1 GS/s of the step from code 13 to 18, with the cell
+   lines driven directly. Keep the step this small: the step from 0x4000 to
+   0xC000 drives node x out of its sinks' range at 125 C and reads the cutoff
+   up to 2.4% slower than the small-signal one (ff, 1.08 V, high passives).
 3. Write the record as a capture file (below) and run
 
        python3 -m delta_tune.trim CAPTURE [CAPTURE ...]
