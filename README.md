@@ -139,12 +139,10 @@ The configuration `signoff/crossing.toml` holds a crossing of the
 specification's ranges outside the sign-off corners, ff at 125 C and 1.08 V
 with high resistors and capacitors, with the headroom, trim and start-up
 benches and the macro's rows on them. Its results in the same CI run are the
-following. The trim ratio error is listed in `signoff/pending`: a small
-step fits within 0.3% of the `.ac` cutoff there, but the code 9 to 22 capture
-reads 2.4% low, because node x has little swing room above its sinks'
-saturation voltage at 125 C. Raising node x by 20 mV brought it to 0.91%, but
-put the Gm1 tails in triode at ss, 125 C, code 30, so it was not kept
-(`doc/failures.md`, section 7).
+following. The trim capture steps from code 13 to 18: the step from code 9 to
+22 drove node x out of its sinks' range at 125 C and read the cutoff 2.4%
+slower than `.ac`, a trim ratio error of +2.0 to +2.2% here, while the
+smaller step reads the small-signal cutoff (`doc/failures.md`, section 7).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -223,7 +221,8 @@ The shortest bench of each block was also run once outside CI, by
 `make crossings` on the circuit of commit 6b4bbbf (unchanged through commit
 aa729b6 of section 1), at corners where the specification's ranges cross: ss at -40 C and
 1.08 V, ff at 125 C and 1.08 V, and the same two with the passives at the
-opposite corner. Each run simulates the schematic blocks with the extracted
+opposite corner. The trim row was run again, alone, with the capture from code
+13 to 18 of commit 3bc4e4a. Each run simulates the schematic blocks with the extracted
 cell array, without mismatch. The headroom bench takes its own points (-40
 and 125 C, 1.08 and 1.32 V) at each process and passive corner, so its
 figures are the worst of those points. The results are the following.
@@ -231,19 +230,18 @@ figures are the worst of those points. The results are the following.
 | Bench | ss, -40 C | ss, -40 C, low R and C | ff, 125 C, 1.08 V | ff, 125 C, high R and C |
 |---|---|---|---|---|
 | unit: source, cascode margin (mV) | 37.5, 87.8 | 37.7, 90.9 | 50.5, 148.4 | 50.2, 138.6 |
-| trim: code, cutoff (MHz), ratio error | 8, 0.9819, +0.16% | 2, 1.0114, -0.23% | 3, 0.9770, +0.15% | 11, 1.0051, **+1.99%** |
+| trim: code, cutoff (MHz), ratio error | 8, 0.9837, +0.10% | 2, 1.0127, -0.27% | 3, 0.9802, -0.22% | 11, 1.0061, +0.23% |
 | noise at 100 kHz and at 1 kHz (nV/rtHz) | 46.1, 139.7 | 42.3, 140.2 | 54.6, 178.5 | 57.5, 172.2 |
 | cm_loop: lowest phase margin (deg) | 60.6 | 60.4 | 58.4 | 59.1 |
 | startup: output common mode (mV) | -7.1 | +1.1 | -5.3 | -17.2 |
 | headroom: Gm1 pair, x sinks (mV) | 54.7, 76.6 | 44.3, 93.9 | 7.4, 36.9 | 17.5, 17.2 |
 
 No operating point in these runs converged through ngspice's transient
-fallback. Every row holds at every crossing except the trim ratio at ff,
-125 C, 1.08 V with high passives, which `signoff/crossing.toml` also runs in
-CI with four mismatch samples and which is listed in `signoff/pending`. The
-common-mode loops hold their range there now: the sinks of switched-off
-segments, whose leakage at that corner had pulled node x 30 mV low, open at
-their source.
+fallback. Every row holds at every crossing. With the capture from code 9 to
+22, the trim ratio at ff, 125 C, 1.08 V with high passives read +1.99%; the
+smaller step mends it. The common-mode loops hold their range there: the sinks
+of switched-off segments, whose leakage at that corner had pulled node x
+30 mV low, open at their source.
 
 ## 3 Drawn array
 
