@@ -40,7 +40,7 @@ pair's limit does.
 
 The following table is the `spec` table of the `signoff run` of
 `signoff/delta_tune.toml` made by `.ci/run` on a clean clone of commit
-aa729b6. "Worst" is the worst value over the corners, samples and points
+73d0819. "Worst" is the worst value over the corners, samples and points
 that the row covers. The last column says what was simulated. Every bench that
 holds the DAC (trim, noise, cm_loop, startup, headroom, power, the whole-macro
 step and the two model benches) simulates the extracted array (Magic,
@@ -57,12 +57,12 @@ not take the analog corners).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0252 | MHz | tt sample 2 | 0.98101 | 1.0252 | met on the schematic |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 0.97422 | MHz | tt sample 4 | 0.97422 | 1.0252 | met on the schematic |
 | in-band differential output noise at 100 kHz, DAC at mid code, estimated from .noise | at most 80 | 59.146 | nV/rtHz | ss_hot | 31.573 | 59.146 | met on the schematic |
 | phase margin of each common-mode loop | at least 55 | 60.554 | deg | ss_cold | 60.554 | 85.329 | met on the schematic |
 | HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -63.932 | dBc | ss_cold | -67.178 | -63.932 | met on the schematic (stretch) |
 | each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99385 | 1.0166 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0954 | us | tt | 1.0954 | 1.0954 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1571 | us | tt | 1.1571 | 1.1571 | met on the schematic |
 | whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.2023 | us | ss_cold | 1.0888 | 1.2023 | met on the schematic |
 | settled differential output step for the same word step | at least 0.08 | 0.10439 | V | ff_cold | 0.10439 | 0.12915 | met on the schematic |
 | analog supply power at mid code with the clock running, from a transient | at most 2 | 1.8744 | mW | tt | 1.8744 | 1.8744 | met on the schematic |
@@ -78,14 +78,14 @@ not take the analog corners).
 | saturation margin of the cell's current source at the worst point of the transient, loads as at code 1 and at code 30 | at least 0 | 37.537 | mV | ss_cold | 37.537 | 45.787 | met on the schematic |
 | saturation margin of the cell's cascode at the worst point of the transient, loads as at code 1 and at code 30 | at least 0 | 36.748 | mV | ss_hot | 36.748 | 403.87 | met on the schematic |
 | code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 2 |  | ff_cold sample 1 | 2 | 10 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.82013 | % | ss_hot sample 1 | -0.30081 | 0.82013 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.36339 | % | ss_hot sample 1 | -0.33325 | 0.36339 | met on the schematic |
 | differential output noise at 10 kHz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 112 | 79.04 | nV/rtHz | ss_hot | 43.45 | 79.04 | met on the schematic |
 | differential output noise at 1 kHz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 63 | 184.12 | nV/rtHz | ss_hot | 100.4 | 184.12 | missed on the schematic |
 | differential output noise at 100 Hz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 100 | 557.18 | nV/rtHz | ss_hot | 303.29 | 557.18 | missed on the schematic (stretch) |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0019222 | % | ss_hot | 4.9035e-07 | 0.0019222 | met on the schematic |
 | output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.056 | mV | ss_hot | -10.056 | 0.4 | met on the schematic |
 | least current of a Gm1 pair half over the HD3 tone, as a share of its mean | at least 50 | 67.389 | % | ss_cold | 67.389 | 79.94 | met on the schematic |
-| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 0.96982 | MHz | ss_cold | 0.96982 | 1.0118 | met on the schematic |
+| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 0.96114 | MHz | tt | 0.96114 | 1.0102 | met on the schematic |
 | whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.51616 | % | ss_cold | 0.16702 | 0.51616 | met on the schematic |
 | whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.021756 | % | ss_hot | 0.014956 | 0.021756 | met on the schematic |
 | node x and the output against the block's static levels at code 9, each a mean over the four clocks before the step, as a share of the output step | at most 0.1 | 0.047551 | % | ss_hot | 0.028392 | 0.047551 | met on the schematic |
@@ -152,9 +152,9 @@ smaller step reads the small-signal cutoff (`doc/failures.md`, section 7).
 | saturation margin of every conducting tail of Gm1 to Gm4 with the DAC at code 1 and at code 30 | at least 0 | 120.77 | mV | ff_hot_high_passives | 120.77 | 120.77 | met on the schematic |
 | saturation margin of the Gm4 sinks on the output with the DAC at code 1 and at code 30 | at least 0 | 47.239 | mV | ff_hot_high_passives | 47.239 | 47.239 | met on the schematic |
 | saturation margin of the loop-driven sinks with the DAC at code 1 and at code 30 | at least 0 | 17.601 | mV | ff_hot_high_passives | 17.601 | 17.601 | met on the schematic |
-| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0403 | MHz | ff_hot_high_passives sample 3 | 1.0039 | 1.0403 | met on the schematic |
-| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 12 |  | ff_hot_high_passives sample 3 | 11 | 12 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 2.1787 | % | ff_hot_high_passives sample 1 | 2.0165 | 2.1787 | missed on the schematic |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0069 | MHz | ff_hot_high_passives sample 2 | 1.0013 | 1.0069 | met on the schematic |
+| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 11 |  | ff_hot_high_passives sample 1 | 11 | 11 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.35285 | % | ff_hot_high_passives sample 1 | 0.20175 | 0.35285 | met on the schematic |
 | each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0076 |  | ff_hot_high_passives | 0.99959 | 1.0076 | met on the schematic |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.021046 | % | ff_hot_high_passives | 0.021046 | 0.021046 | met on the schematic |
 | output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -17.166 | mV | ff_hot_high_passives | -17.166 | -17.166 | met on the schematic |
@@ -175,43 +175,41 @@ tester.
 
 ### 1.1 Run time
 
-The same CI run took 20.3 minutes of wall time on 8 cores and 128 core-minutes of user time
+The same CI run took 17.3 minutes of wall time on 8 cores and 110 core-minutes of user time
 (`time bash .ci/run`), within the budget of 200 core-minutes that lets a
 machine with 2 cores finish inside the 120-minute limit of CI, and within the
 30 minutes of wall time aimed at on 8 cores. The three configurations run
-side by side, and the planted faults took 180 s of wall time in
-`signoff/delta_tune.toml` and 7 s in `signoff/dt_array.toml`, as signoff
+side by side, and the planted faults took 167 s of wall time in
+`signoff/delta_tune.toml` and 6 s in `signoff/dt_array.toml`, as signoff
 printed. The bench run times are the following, in wall-clock minutes while
 the runs shared the 8 cores, from the dates of each run's files.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| cm_loop (delta_tune) | 4 | 8.2 | 14.3 |
-| filter_hd3 (delta_tune) | 4 | 0.9 | 3.3 |
-| flow (delta_tune) | 1 | 1.9 | 1.9 |
-| headroom (delta_tune) | 16 | 0.3 | 3.3 |
-| logic (delta_tune) | 1 | 0.4 | 0.4 |
-| macro_step (delta_tune) | 4 | 9.9 | 39.0 |
-| model (delta_tune) | 4 | 1.8 | 6.3 |
-| model_sfdr (delta_tune) | 4 | 1.7 | 6.1 |
-| noise (delta_tune) | 4 | 2.5 | 9.4 |
-| power (delta_tune) | 1 | 2.3 | 2.3 |
-| startup (delta_tune) | 4 | 0.9 | 3.4 |
-| trim (delta_tune) | 16 | 2.2 | 30.6 |
-| unit (delta_tune) | 4 | 0.3 | 1.2 |
-| array_mc (dt_array) | 20 | 3.1 | 40.9 |
+| cm_loop (delta_tune) | 4 | 7.2 | 11.8 |
+| filter_hd3 (delta_tune) | 4 | 0.7 | 2.4 |
+| flow (delta_tune) | 1 | 1.8 | 1.8 |
+| headroom (delta_tune) | 16 | 0.3 | 3.2 |
+| logic (delta_tune) | 1 | 0.3 | 0.3 |
+| macro_step (delta_tune) | 4 | 8.4 | 33.1 |
+| model (delta_tune) | 4 | 1.7 | 5.8 |
+| model_sfdr (delta_tune) | 4 | 1.6 | 5.7 |
+| noise (delta_tune) | 4 | 1.9 | 6.9 |
+| power (delta_tune) | 1 | 1.9 | 1.9 |
+| startup (delta_tune) | 4 | 0.7 | 2.6 |
+| trim (delta_tune) | 16 | 1.9 | 26.3 |
+| unit (delta_tune) | 4 | 0.3 | 1.1 |
+| array_mc (dt_array) | 20 | 2.7 | 33.3 |
 | headroom (crossing) | 1 | 0.5 | 0.5 |
-| startup (crossing) | 1 | 2.1 | 2.1 |
-| trim (crossing) | 4 | 1.9 | 7.7 |
+| startup (crossing) | 1 | 1.8 | 1.8 |
+| trim (crossing) | 4 | 1.8 | 6.8 |
 
-An earlier CI run of this work, on commit 6094e81, gave the same figure in
-every row and took 17.3 minutes and 119 core-minutes, but failed: the two
-planted faults in the transconductor schematics no longer applied to the new
-cells, and the 1 kHz row named its three attempts in a form that signoff does
-not read. Both were mended in commit aa729b6. A further clean-clone CI run, on commit
-4ff63a5 (which changes only the failure log, the datasheet, this README and
-the reasons in `signoff/pending`), ended the same way with the same figure in
-every row of the three tables and took 17.7 minutes and 111 core-minutes. The unit-mismatch sweeps now run
+Earlier clean-clone CI runs of the transconductor redesign, on commits
+aa729b6 (20.3 minutes, 128 core-minutes) and 4ff63a5 (17.7 minutes, 111
+core-minutes), ended the same way except in the rows that follow the capture: with the
+capture from code 9 to 22 the crossing missed the trim ratio (+2.0 to +2.2%),
+ss_hot read +0.82%, and tt trimmed to code 6 (step 1.095 us at tt); every
+other figure of the three tables was the same. The unit-mismatch sweeps now run
 once, in the drawn array's configuration, where the first landing ran them
 twice.
 
@@ -219,7 +217,7 @@ twice.
 
 The shortest bench of each block was also run once outside CI, by
 `make crossings` on the circuit of commit 6b4bbbf (unchanged through commit
-aa729b6 of section 1), at corners where the specification's ranges cross: ss at -40 C and
+73d0819 of section 1), at corners where the specification's ranges cross: ss at -40 C and
 1.08 V, ff at 125 C and 1.08 V, and the same two with the passives at the
 opposite corner. The trim row was run again, alone, with the capture from code
 13 to 18 of commit 3bc4e4a. Each run simulates the schematic blocks with the extracted

@@ -77,7 +77,7 @@ each corner (the headroom rows), and the mismatch rows at 1.08 V and -40 and
 Every row of the specification and of the project with its limit and its
 figure, from the `signoff run` of `signoff/delta_tune.toml`,
 `signoff/dt_array.toml` and `signoff/crossing.toml` made by `.ci/run` on a
-clean clone of commit aa729b6. "Worst" is the worst value over the corners,
+clean clone of commit 73d0819. "Worst" is the worst value over the corners,
 samples and points that the row covers, and "Where" names the corner (and
 sample or supply and temperature) of that value. The status says what was
 simulated: "met on the schematic" is a transistor-level run of the schematic
@@ -92,12 +92,12 @@ times its own slow and fast Liberty corners (section 7). The noise rows at
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0252 | MHz | tt sample 2 | 0.98101 | 1.0252 | met on the schematic |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 0.97422 | MHz | tt sample 4 | 0.97422 | 1.0252 | met on the schematic |
 | in-band differential output noise at 100 kHz, DAC at mid code, estimated from .noise | at most 80 | 59.146 | nV/rtHz | ss_hot | 31.573 | 59.146 | met on the schematic |
 | phase margin of each common-mode loop | at least 55 | 60.554 | deg | ss_cold | 60.554 | 85.329 | met on the schematic |
 | HD3 of the filter alone, 100 kHz tone of 0.3 V peak differential | at most -50 | -63.932 | dBc | ss_cold | -67.178 | -63.932 | met on the schematic (stretch) |
 | each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0166 |  | ff_cold | 0.99385 | 1.0166 | met on the schematic |
-| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.0954 | us | tt | 1.0954 | 1.0954 | met on the schematic |
+| whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.1571 | us | tt | 1.1571 | 1.1571 | met on the schematic |
 | whole macro, word step from 1/4 to 3/4 of full scale, settling within 1% | at most 1.5 | 1.2023 | us | ss_cold | 1.0888 | 1.2023 | met on the schematic |
 | settled differential output step for the same word step | at least 0.08 | 0.10439 | V | ff_cold | 0.10439 | 0.12915 | met on the schematic |
 | analog supply power at mid code with the clock running, from a transient | at most 2 | 1.8744 | mW | tt | 1.8744 | 1.8744 | met on the schematic |
@@ -113,14 +113,14 @@ times its own slow and fast Liberty corners (section 7). The noise rows at
 | saturation margin of the cell's current source at the worst point of the transient, loads as at code 1 and at code 30 | at least 0 | 37.537 | mV | ss_cold | 37.537 | 45.787 | met on the schematic |
 | saturation margin of the cell's cascode at the worst point of the transient, loads as at code 1 and at code 30 | at least 0 | 36.748 | mV | ss_hot | 36.748 | 403.87 | met on the schematic |
 | code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 2 |  | ff_cold sample 1 | 2 | 10 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.82013 | % | ss_hot sample 1 | -0.30081 | 0.82013 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.36339 | % | ss_hot sample 1 | -0.33325 | 0.36339 | met on the schematic |
 | differential output noise at 10 kHz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 112 | 79.04 | nV/rtHz | ss_hot | 43.45 | 79.04 | met on the schematic |
 | differential output noise at 1 kHz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 63 | 184.12 | nV/rtHz | ss_hot | 100.4 | 184.12 | missed on the schematic |
 | differential output noise at 100 Hz, DAC at mid code, trim codes 0, 6 and 15, estimated from .noise | at most 100 | 557.18 | nV/rtHz | ss_hot | 303.29 | 557.18 | missed on the schematic (stretch) |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.0019222 | % | ss_hot | 4.9035e-07 | 0.0019222 | met on the schematic |
 | output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -10.056 | mV | ss_hot | -10.056 | 0.4 | met on the schematic |
 | least current of a Gm1 pair half over the HD3 tone, as a share of its mean | at least 50 | 67.389 | % | ss_cold | 67.389 | 79.94 | met on the schematic |
-| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 0.96982 | MHz | ss_cold | 0.96982 | 1.0118 | met on the schematic |
+| model's own -3 dB cutoff at the code that the trim procedure returns, parameters from the block runs at that corner | at least 0.95, at most 1.05 | 0.96114 | MHz | tt | 0.96114 | 1.0102 | met on the schematic |
 | whole macro's final level against the block's static level at code 22, as a share of the step | at most 1 | 0.51616 | % | ss_cold | 0.16702 | 0.51616 | met on the schematic |
 | whole macro's level before the step against the block's static level at code 9, as a share of the step | at most 1 | 0.021756 | % | ss_hot | 0.014956 | 0.021756 | met on the schematic |
 | node x and the output against the block's static levels at code 9, each a mean over the four clocks before the step, as a share of the output step | at most 0.1 | 0.047551 | % | ss_hot | 0.028392 | 0.047551 | met on the schematic |
@@ -150,9 +150,9 @@ the same run:
 | saturation margin of every conducting tail of Gm1 to Gm4 with the DAC at code 1 and at code 30 | at least 0 | 120.77 | mV | ff_hot_high_passives | 120.77 | 120.77 | met on the schematic |
 | saturation margin of the Gm4 sinks on the output with the DAC at code 1 and at code 30 | at least 0 | 47.239 | mV | ff_hot_high_passives | 47.239 | 47.239 | met on the schematic |
 | saturation margin of the loop-driven sinks with the DAC at code 1 and at code 30 | at least 0 | 17.601 | mV | ff_hot_high_passives | 17.601 | 17.601 | met on the schematic |
-| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0403 | MHz | ff_hot_high_passives sample 3 | 1.0039 | 1.0403 | met on the schematic |
-| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 12 |  | ff_hot_high_passives sample 3 | 11 | 12 | met on the schematic |
-| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 2.1787 | % | ff_hot_high_passives sample 1 | 2.0165 | 2.1787 | missed on the schematic |
+| filter cutoff with the code that the trim procedure returns from a capture made at the same corner and sample | at least 0.95, at most 1.05 | 1.0069 | MHz | ff_hot_high_passives sample 2 | 1.0013 | 1.0069 | met on the schematic |
+| code that the trim procedure returns from the block capture; -1 where it fails | at least 0, at most 15 | 11 |  | ff_hot_high_passives sample 1 | 11 | 11 | met on the schematic |
+| cutoff by .ac at the returned code against the procedure's prediction from the designed ratio | at least -1, at most 1 | 0.35285 | % | ff_hot_high_passives sample 1 | 0.20175 | 0.35285 | met on the schematic |
 | each bias current (cell unit current, constant-gm core) 10 us after a 10 us supply ramp, as a fraction of its designed value | at least 0.95, at most 1.05 | 1.0076 |  | ff_hot_high_passives | 0.99959 | 1.0076 | met on the schematic |
 | start-up injector current 10 us after the supply ramp, as a share of the core current | at most 1 | 0.021046 | % | ff_hot_high_passives | 0.021046 | 0.021046 | met on the schematic |
 | output common mode against VCMO, 10 us after the supply ramp | at least -20, at most 20 | -17.166 | mV | ff_hot_high_passives | -17.166 | -17.166 | met on the schematic |
@@ -160,7 +160,7 @@ the same run:
 ## 5 Curves
 
 The curves were drawn by `scripts/plot_datasheet.py` (`make
-datasheet-plots`) from the run folders of the CI run of commit aa729b6, except the layout, which
+datasheet-plots`) from the run folders of the CI run of commit 73d0819, except the layout, which
 `scripts/plot_layout.py` drew from the GDS of `make layout`.
 
 ![Whole-macro step at the corners](step_corners.png)
@@ -215,14 +215,14 @@ block at 1 MHz gives C and G of nodes x and o (C = Im Y / w, G = Re Y). The
 model's -3 dB cutoff is then compared with the transistors' `.ac` cutoff at
 the same corner and code (row model_cutoff).
 
-The parameters that the `model` bench made in the CI run of commit aa729b6,
+The parameters that the `model` bench made in the CI run of commit 73d0819,
 one block run each at each corner (Gm is the current into one node per
 differential volt, as in the equations; the mean cell current is that of the
 31 cells, which the model takes one by one):
 
 | Corner | Trim code | Mean cell current (uA) | Load (Ohm) | Gm1 (uS) | Gm2 (uS) | Gm3 (uS) | Gm4 (uS) | Gx (uS) | Go (uS) | C1 (pF) | C2 (pF) | Transistors' cutoff (MHz) | Model's cutoff (MHz) | Difference (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 6 | 10.0701 | 1030.0 | 118.4 | 239.4 | 209.9 | 209.9 | 102.6 | 22.45 | 38.13 | 38.03 | 1.0251 | 1.0118 | 1.30 |
+| tt | 5 | 10.0701 | 1030.0 | 112.4 | 227.5 | 199.4 | 199.5 | 97.7 | 21.60 | 38.13 | 38.04 | 0.9731 | 0.9611 | 1.22 |
 | ss_hot | 10 | 9.9726 | 1148.7 | 127.1 | 257.1 | 218.6 | 218.5 | 114.0 | 23.70 | 41.62 | 41.13 | 0.9978 | 0.9827 | 1.51 |
 | ss_cold | 8 | 9.9607 | 1121.3 | 119.4 | 239.9 | 207.7 | 207.8 | 84.8 | 19.30 | 41.48 | 41.08 | 0.9819 | 0.9698 | 1.23 |
 | ff_cold | 2 | 10.1647 | 924.2 | 106.6 | 217.5 | 194.4 | 194.6 | 93.5 | 21.35 | 34.68 | 34.94 | 1.0223 | 1.0102 | 1.18 |
@@ -251,7 +251,7 @@ takes them through synthesis, placement, clock tree and routing on the kit's
 standard cells at 8.138 ns with a 5% derate, at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners.
 
-In the CI run of commit aa729b6 (the `flow` bench), OpenSTA on the routed
+In the CI run of commit 73d0819 (the `flow` bench), OpenSTA on the routed
 netlist with the flow's extracted parasitics gives:
 
 | Liberty corner | Setup slack (ns) | Hold slack (ns) | Slew, capacitance or fanout violations |
@@ -309,9 +309,9 @@ never reaches 90% of its step, the fit does not converge or leaves more than 3% 
 from 0 to 15 still predicts a cutoff more than 4% from 1 MHz. Such a part
 cannot be trimmed into its cutoff limit.
 
-In the CI run of commit aa729b6, the procedure returned these codes from
+In the CI run of commit 73d0819, the procedure returned these codes from
 the block captures of four mismatch samples at each corner (the `trim` bench):
-tt 6, 6, 6, 6; ss_hot 10, 10, 10, 10; ss_cold 8, 8, 8, 8; ff_cold 2, 2, 2, 2.
+tt 5, 5, 6, 5; ss_hot 10, 10, 10, 10; ss_cold 8, 8, 8, 8; ff_cold 2, 2, 2, 2.
 
 ## 9 Rows not met
 
@@ -325,6 +325,6 @@ of the project's own rows are missed, and each is listed in
 | differential output noise at 1 kHz (the oscillator's budget) | at most 63 nV/rtHz | 184 nV/rtHz | ss_hot, trim code 0 | flicker noise of the transconductors; three attempts (tails and sinks 4, 6 and 8 um long, larger pairs) took it from 390 nV/rtHz; the pairs are held by the trim ratio and the loop sinks by the phase margin, and the thermal floor of about 46 nV/rtHz leaves too little room for flicker |
 | differential output noise at 100 Hz (stretch) | at most 100 nV/rtHz | 557 nV/rtHz | ss_hot, trim code 0 | the next goal after 1 kHz |
 
-Every figure above comes from the CI run of commit aa729b6, on the
+Every figure above comes from the CI run of commit 73d0819, on the
 schematic with the extracted cell array, except the model's SFDR, which comes
 from the real-number model with parameters from such runs.

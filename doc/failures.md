@@ -136,4 +136,4 @@ schematic with the extracted cell array.
 | The analog supply power reached 2.01 mW at tt (limit 2.0) with the MP1 branch at 80 uA | The 2 um core mirror MN1, its drain at VBP, copied 20% more than MN2 into every tail | MN1, MN2 and the sense device 8 um long: 1.87 mW |
 | The trim ratio error stayed at +2.0 to +2.2% at ff, 125 C, 1.08 V with high passives (project limit 1%), +0.82% at ss_hot | A small step (codes 15 to 17) fits within 0.3% of the `.ac` cutoff there, the code 9 to 22 step reads 2.4% low, and the DAC nodes are flat within 0.07% through it: at 125 C the fixed x sinks need about 0.16 V, so node x, about 0.2 V there, has little room to swing before its low side's sinks leave saturation and slow the step | Not mended (third attempt). Node x 20 mV higher brings the crossing to 0.87 to 0.93% and ss_hot to 0.69%, but the Gm1 pair then needs a larger VSG at ff, 125 C, 1.32 V: with the pair at W/L 2.4 (7.2/3 um) its tails went 8.7 mV into triode at ss, 125 C, 1.08 V, code 30, and at W/L 1.8 by 40.7 mV, so neither was kept; the row stands in `signoff/pending` |
 | The same trim ratio, a fourth try: every fixed sink at half its current density (10 mV less saturation voltage), node x 10 mV higher and the Gm1 pair at 8/2.7 um | Meant to give node x the same room at 125 C with less of the Gm1 pair's margin | At the crossing the x sinks went 13.4 mV and the loop sinks 21.5 mV into triode, and the capture asked for code 17; not kept |
-| The same trim ratio, a fifth try: the capture's code step | The ratio error grows with the square of the step: with the trim bench's capture from code 9 to 22 (125 mV differential at the output), 11 to 20, 12 to 19, 13 to 18 and 15 to 17 at ff, 125 C, 1.08 V with high passives (`signoff sim` of the trim bench, no mismatch) it read +1.99, +1.00, +0.58, +0.23 and -0.17%, the last being the `.ac` ratio error alone. The capture measured the filter's large-signal step, while the cutoff that the oscillator sees and that the trim rows judge is the small-signal one | The capture steps from code 13 to 18 (48 mV differential, WORD 0x6800 to 0x9800 for the tester): +0.20 to +0.35% over four mismatch samples at the crossing and +0.30% at ss_hot without mismatch (from +0.82%). Mended; the whole-macro step at tt then trims to code 5 and settles in 1.157 us |
+| The same trim ratio, a fifth try: the capture's code step | The ratio error grows with the square of the step: with the trim bench's capture from code 9 to 22 (125 mV differential at the output), 11 to 20, 12 to 19, 13 to 18 and 15 to 17 at ff, 125 C, 1.08 V with high passives (`signoff sim` of the trim bench, no mismatch) it read +1.99, +1.00, +0.58, +0.23 and -0.17%, the last being the `.ac` ratio error alone. The capture measured the filter's large-signal step, while the cutoff that the oscillator sees and that the trim rows judge is the small-signal one | The capture steps from code 13 to 18 (48 mV differential, WORD 0x6800 to 0x9800 for the tester): +0.20 to +0.35% over four mismatch samples at the crossing and +0.30% at ss_hot without mismatch (from +0.82%). Mended. In the CI run of commit 73d0819 the crossing read +0.20 to +0.35% and the sign-off corners -0.33 to +0.36% over their 16 runs; the whole-macro step at tt then trims to code 5 and settles in 1.157 us (1.095 us at code 6 before) |
