@@ -10,11 +10,11 @@
 .param trim_code=6
 .param code_from=13 code_to=18 t_lines=30n
 * The capture's code step, 13 to 18 (48 mV differential at the output), is kept
-* small so that the capture reads the small-signal cutoff that .ac gives: at ff,
-* 125 C, 1.08 V with high passives the step from code 9 to 22 (125 mV) drove
-* node x 2.4% slower than .ac, 11 to 20 by 1.0%, 12 to 19 by 0.58%, 13 to 18 by
-* 0.23% and 15 to 17 by -0.17% (the .ac ratio error alone), so the large-step
-* error goes with the square of the step.
+* small so that the capture reads the small-signal cutoff that .ac gives. At ff,
+* 125 C, 1.08 V with high passives the step from code 9 to 22 (125 mV) drives
+* node x out of its sinks' range and the ratio error reads +1.99%; 11 to 20
+* reads +1.00%, 12 to 19 +0.58%, 13 to 18 +0.23% and 15 to 17 -0.17% (the .ac
+* ratio error alone), so the large-step error goes with the square of the step.
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
