@@ -141,7 +141,8 @@ with high resistors and capacitors, with the headroom, trim and start-up
 benches and the macro's rows on them. Its results in the same CI run are the
 following. The trim capture steps from code 13 to 18: the step from code 9 to
 22 drove node x out of its sinks' range at 125 C and read the cutoff 2.4%
-slower than `.ac`, a trim ratio error of +2.0 to +2.2% here, while the
+slower than `.ac` (the trim bench at this corner), a trim ratio error of
++2.0 to +2.2% here in the CI run of commit aa729b6, while the
 smaller step reads the small-signal cutoff (`doc/failures.md`, section 7).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

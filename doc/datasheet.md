@@ -277,7 +277,8 @@ The cutoff is trimmed once in production from one step capture.
    record 3.2 us at 1 GS/s of the step from code 13 to 18, with the cell
    lines driven directly. Keep the step this small: the step from 0x4000 to
    0xC000 drives node x out of its sinks' range at 125 C and reads the cutoff
-   up to 2.4% slower than the small-signal one (ff, 1.08 V, high passives).
+   up to 2.4% slower than the small-signal one (ff, 1.08 V, high passives: the
+   trim bench at that corner, failure log section 7).
 3. Write the record as a capture file (below) and run
 
        python3 -m delta_tune.trim CAPTURE [CAPTURE ...]
