@@ -85,8 +85,10 @@ step: all
 
 RUNS ?= build/signoff/delta_tune/spec
 
+ONE_TRIM_RUNS ?= build/signoff/one_trim/spec
+
 datasheet-plots:
-	$(PYTHON) scripts/plot_datasheet.py $(RUNS) doc
+	$(PYTHON) scripts/plot_datasheet.py $(RUNS) doc --one-trim $(ONE_TRIM_RUNS)
 
 # crossings of the ranges, outside CI -----------------------------------------
 

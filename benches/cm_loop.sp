@@ -5,7 +5,7 @@
 * ============================================================================
 * Each loop is broken by the Tian method where the amplifier diode drives the
 * loop sinks. The probe sources are zero at DC, so the operating point is that
-* of the closed loops. The loops are run at trim codes 0, 6 and 15, because
+* of the closed loops. The loops are run at trim codes 0, 7 and 15, because
 * the sinks switch with the tails.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -46,7 +46,7 @@ ipo 0 cmoamp dc 0 ac 0
 .control
 set num_threads=1
 
-foreach code 0 6 15
+foreach code 0 7 15
   alterparam trim_code = $code
   reset
   op

@@ -1,6 +1,6 @@
 * filter_hd3.sp   HD3 of the filter alone, 100 kHz at 0.3 V peak differential
 .param vdd=1.2
-.param trim_code=6
+.param trim_code=7
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -58,10 +58,10 @@ let least_share = -1
 * ---- four whole periods after 20 us of settling ------------------
 * The pair halves of the always-on segment of the first Gm1 cell are saved,
 * because every unit of every segment carries the same current.
-save v(outp) v(outn) @n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[ids] @n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[ids]
+save v(outp) v(outn) @n.xf.xb.xg1.xmpp16.nsg13_lv_pmos[ids] @n.xf.xb.xg1.xmpn16.nsg13_lv_pmos[ids]
 tran 10n 60u 20u 10n
-let half_p = abs(@n.xf.xb.xg1.xmpp14.nsg13_lv_pmos[ids])
-let half_n = abs(@n.xf.xb.xg1.xmpn14.nsg13_lv_pmos[ids])
+let half_p = abs(@n.xf.xb.xg1.xmpp16.nsg13_lv_pmos[ids])
+let half_n = abs(@n.xf.xb.xg1.xmpn16.nsg13_lv_pmos[ids])
 let least_p = vecmin(half_p)/mean(half_p)
 let least_n = vecmin(half_n)/mean(half_n)
 let least_share = 100*least_p

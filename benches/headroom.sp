@@ -11,7 +11,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.param trim_code=6
+.param trim_code=7
 .param dac_code=30
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
@@ -89,9 +89,9 @@ foreach code 30 1
     set kind = $kinds[$&entry]
     set model = $models[$&entry]
     let group = $groups[$&entry]
-    * segment 14 always conducts; 8, 4, 2 and 1 follow TRIM[3:0]
+    * segment 16 always conducts; 8, 4, 2 and 1 follow TRIM[3:0]
     let bit = 4
-    foreach seg 14 8 4 2 1
+    foreach seg 16 8 4 2 1
       let on = 1
       if bit lt 4
         let on = {$operating_point}.trim[bit]

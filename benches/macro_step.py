@@ -3,6 +3,7 @@
 # macro_step.py        Block capture, trim, then the whole-macro step
 # ============================================================================
 
+import argparse
 import math
 import os
 import re
@@ -24,6 +25,7 @@ FILTER = "dt_biquad"
 MACRO = "dt_macro"
 BLOCK_OPERATING_POINT = "block_op_9.raw"
 STATIC_PORTS = ("vdda", "vssa", "t0", "t1", "t2", "t3")    # left to their sources
+RESISTORS = ("rppd", "rhigh", "rsil")
 HOLD_LEVELS = {"dac_hold_p": "xdut.dacp", "dac_hold_n": "xdut.dacn"}
 
 # Step measurement
@@ -73,6 +75,17 @@ def liberty_corner(process):
 
 def logic_delay_ps(process):
     return CLOCK_TO_OUTPUT_PS[liberty_corner(process)] - INPUT_BRIDGE_PS - OUTPUT_HALF_EDGE_PS
+
+
+def dem_mode(value):
+    """The DEM pin's level from the sign-off parameter dem, 0 or 1."""
+    try:
+        level = float(value)
+    except ValueError:
+        level = None
+    if level not in (0, 1):
+        raise BenchError(f"the parameter dem is {value!r}, not 0 or 1")
+    return int(level)
 
 
 # ----------------------------------------------------------------------------
@@ -212,6 +225,43 @@ def filter_start(voltages, block_lines, macro_lines):
             node = f"{top}.{inner_net}"
         start[node] = voltages[block_net]
     return start
+
+
+def resistor_nodes(lines):
+    """{instance name: inner nodes that touch only resistors}, for every instance of a subcircuit.
+
+    The node between two resistors in series (rppd and rhigh in Gm1's
+    degeneration) holds no charge, and the KLU solver takes no .ic on it
+    ("KLU mode cannot create a new element"), so it starts from its
+    neighbours instead.
+    """
+    touched, ports, scope = {}, {}, None
+    instances = {}
+    for words in statements(lines):
+        if words[0] == ".subckt":
+            scope = words[1]
+            ports[scope] = {word for word in words[2:] if "=" not in word}
+            touched[scope] = {}
+        elif words[0] == ".ends":
+            scope = None
+        elif words[0].startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            if not nodes:
+                continue
+            cell, pins = nodes[-1], nodes[:-1]
+            instances.setdefault(words[0], set()).add(cell)
+            if scope is not None:
+                for pin in pins:
+                    touched[scope].setdefault(pin, set()).add(cell in RESISTORS)
+    inner = {cell: {node for node, kinds in nodes.items() if kinds == {True} and node not in ports[cell]}
+             for cell, nodes in touched.items()}
+    return {name: set().union(*(inner.get(cell, set()) for cell in cells)) for name, cells in instances.items()}
+
+
+def without_resistor_nodes(start, lines):
+    nodes = resistor_nodes(lines)
+    return {node: value for node, value in start.items()
+            if not ("." in node and node.rsplit(".", 1)[1] in nodes.get(node.rsplit(".", 2)[-2], set()))}
 
 
 def initial_conditions(start):
@@ -383,12 +433,20 @@ def latch_check(time, clock, lines, latches, supply, release_s, tclk_s):
 # Bench
 # ----------------------------------------------------------------------------
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(description="Whole-macro word step from its own block capture and trim.")
+    parser.add_argument("--dem", help="level of the DEM pin, 0 or 1 (default: the parameter dem, else 0)")
+    arguments = parser.parse_args(list(argv))
+
     work = Path(os.environ["SIGNOFF_DIR"])
     netlist = os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     process = os.environ.get("SIGNOFF_PROCESS", corner.split("_")[0])
     supply = float(os.environ.get("SIGNOFF_VDDD", os.environ.get("SIGNOFF_VDD", "1.2")))
+
+    # The header's .param dem comes ahead of the deck's own, which would win,
+    # so the deck's line is rewritten.
+    dem = dem_mode(arguments.dem if arguments.dem is not None else os.environ.get("SIGNOFF_DEM", "0"))
 
     cells, skipped = bench_cells(netlist)
 
@@ -404,6 +462,7 @@ def main():
     # filter start and DAC hold from the block's operating point at code 9
     macro_lines = deck_body(ROOT / "benches/macro_step.sp", cells, skipped)
     start = filter_start(read_operating_point(work / "capture" / BLOCK_OPERATING_POINT), block_lines, macro_lines)
+    start = without_resistor_nodes(start, macro_lines + Path(netlist).read_text(errors="replace").splitlines())
     for name, node in HOLD_LEVELS.items():
         if node not in start:
             raise BenchError(f"the filter start has no level for {node}, which {name} holds")
@@ -417,13 +476,15 @@ def main():
             params[match[1].lower()] = match[2]
         if stripped.startswith(".param trim_code"):
             line, _ = f".param trim_code = {code}", replaced.add("trim_code")
+        elif match and match[1].lower() == "dem":
+            line, _ = f".param dem = {dem}", replaced.add("dem")
         elif match and match[1].lower() in HOLD_LEVELS:
             name = match[1].lower()
             line, _ = f".param {name} = {start[HOLD_LEVELS[name]]:.9g}", replaced.add(name)
         elif LOGIC_DELAY.search(line):
             line, _ = LOGIC_DELAY.sub(lambda match: f"{match[1]}{delay}p", line), replaced.add("delay")
         lines.append(line)
-    missing = {"trim_code", "delay", *HOLD_LEVELS} - replaced
+    missing = {"trim_code", "dem", "delay", *HOLD_LEVELS} - replaced
     if missing:
         raise BenchError(f"the macro deck has no {', '.join(sorted(missing))} to set")
     try:
@@ -461,7 +522,7 @@ def main():
     margin, count = hold_margin_ps(time, clock, lines, supply, release, TCLK_S)
     figures["latch_mismatches"] = mismatches
     figures["hold_margin_ps"] = margin
-    print(f"register delay {delay} ps ({liberty_corner(process)}), latches checked over {changes} code changes, "
+    print(f"DEM {dem}, register delay {delay} ps ({liberty_corner(process)}), latches checked over {changes} code changes, "
           f"hold margin over {count} data edges")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
@@ -469,6 +530,6 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except BenchError as error:
         fail(error)

@@ -15,7 +15,8 @@
 .include $ROOT/spice/dt_biquad.spice
 .include $ROOT/spice/dt_logic.spice
 .include $ROOT/spice/dt_macro.spice
-.param trim_code = 6
+.param trim_code = 7
+.param dem       = 0
 
 * Start and word sequence. The clock is high at the operating point, so the
 * array holds start_code (9, the quarter-scale code) from its nodesets. Reset
@@ -53,13 +54,14 @@ vrst  rst_src 0 pwl(0 {vddd} 100p {vddd} 200p 0 {trst} 0 {trst+100p} {vddd})
 rrst  rst_src rst_n 50
 .include $ROOT/benches/parts/word.inc
 .include $ROOT/benches/parts/trim_code.inc
+vdem  dem 0 {dem*vddd}
 
 * ============================================================================
 * Macro and board
 * ============================================================================
 xdut clk rst_n word0 word1 word2 word3 word4 word5 word6 word7
 + word8 word9 word10 word11 word12 word13 word14 word15
-+ trim0 trim1 trim2 trim3 iref outp outn vdda 0 vddd 0 dt_macro
++ trim0 trim1 trim2 trim3 dem iref outp outn vdda 0 vddd 0 dt_macro
 rbp outp 0 100k
 cbp outp 0 10p
 rbn outn 0 100k

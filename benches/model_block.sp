@@ -7,7 +7,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vddd=1.2
-.param trim_code=6
+.param trim_code=7
 .param code_from=9 code_to=9 t_lines=30n
 .include sg13g2_stdcell.spice
 .include $ROOT/spice/dt_dac.spice

@@ -7,7 +7,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.param trim_code=6
+.param trim_code=7
 
 * Levels of the biquad's own nodes at its operating point, written in by the
 * model bench from the block run at the same corner and code.

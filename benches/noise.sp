@@ -5,13 +5,13 @@
 * ============================================================================
 * ngspice devices are silent in transient, so the noise of the clocked DAC is
 * estimated here from .noise with every cell static at mid code and the
-* latches transparent. The noise is read at trim codes 0, 6 and 15, because
+* latches transparent. The noise is read at trim codes 0, 7 and 15, because
 * a corner whose cutoff runs high returns a low code, with less Gm.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.param trim_code=6
+.param trim_code=7
 .param dac_code=16
 .include $ROOT/spice/dt_dac.spice
 .include $ROOT/spice/dt_biquad.spice
@@ -42,14 +42,14 @@ set num_threads=1
 * Stage names start with a letter, because braces read a leading 1b as the
 * number 1.
 set stages = ( g1 g1b g2 g2b g3 g4 )
-set segments = ( 14 8 4 2 1 )
+set segments = ( 16 8 4 2 1 )
 set groups = ( )
 foreach stage $stages
   set groups = ( $groups {$stage}_pair {$stage}_tails {$stage}_resistors {$stage}_fixed_sinks {$stage}_loop_sinks )
 end
 set groups = ( $groups x_cm_amplifier out_cm_amplifier x_reference bias_core dac_loads )
 
-foreach code 0 6 15
+foreach code 0 7 15
   alterparam trim_code = $code
   reset
 

@@ -11,7 +11,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2
-.param trim_code=6
+.param trim_code=7
 .param dac_code=16
 .param t_ramp=10u
 .include $ROOT/spice/dt_dac.spice

@@ -7,7 +7,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 vddd=1.2
-.param trim_code=6
+.param trim_code=7
 .param code_from=13 code_to=18 t_lines=30n
 * The capture's code step, 13 to 18 (48 mV differential at the output), is kept
 * small so that the capture reads the small-signal cutoff that .ac gives. At ff,
@@ -88,7 +88,7 @@ option reltol=1e-3
 * at all, in 55 s in place of 135 s.
 tran 1n 3.2u 0 5n
 wrdata capture.txt v(outp) v(outn)
-shell PYTHONPATH=$ROOT python3 -m delta_tune.spicetrim capture.txt --code 6 --capture capture.csv --raw code.raw
+shell PYTHONPATH=$ROOT python3 -m delta_tune.spicetrim capture.txt --code 7 --capture capture.csv --raw code.raw
 
 * ---- returned code ----------------------------------------------------
 * The procedure writes no raw file when it fails. load then leaves the

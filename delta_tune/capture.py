@@ -13,8 +13,13 @@ FORMAT       = 1
 TITLE        = "delta-tune capture"
 COLUMNS      = "time_s,outp_v,outn_v"
 REQUIRED     = ("format", "code", "sample_rate_hz", "samples")
+OPTIONAL     = ("part", "condition", "full_scale_v", "bits")
 CODES        = range(16)
 STEP_SLACK   = 0.01     # allowed deviation of a time step, of 1/sample_rate
+SPAN_SLACK   = 1e-4     # allowed deviation of the whole record, of (samples - 1)/sample_rate
+FULL_SCALE_V = 0.5      # digitiser range, +- per channel, unless the header gives one
+BITS         = 12
+BITS_RANGE   = range(4, 25)
 
 _KEY = re.compile(r"([A-Za-z_]\w*)\s*=\s*(.*?)\s*")
 _INTEGER = re.compile(r"[+-]?\d+")
@@ -34,6 +39,10 @@ class Capture:
     outp: np.ndarray
     outn: np.ndarray
     header: dict
+    part: str = None
+    condition: str = None
+    full_scale_v: float = FULL_SCALE_V
+    bits: int = BITS
 
     @property
     def differential(self):
@@ -70,7 +79,7 @@ def _parse_header(path, lines):
         if entry is None:
             continue
         key, value = entry
-        if key in REQUIRED and key in header:
+        if key in REQUIRED + OPTIONAL and key in header:
             raise CaptureError(f"{path}: header key {key} is given twice")
         header[key] = value
 
@@ -78,6 +87,29 @@ def _parse_header(path, lines):
         if key not in header:
             raise CaptureError(f"{path}: header key {key} is missing")
     return header, count
+
+
+def _positive(path, header, key, what):
+    try:
+        value = float(header[key])
+    except ValueError:
+        raise CaptureError(f"{path}: header {key} = '{header[key]}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise CaptureError(f"{path}: {key} = {header[key]} is not a positive {what}")
+    return value
+
+
+def _range(path, header):
+    """Full scale and resolution of the digitiser, from the header or the defaults."""
+    full_scale_v = FULL_SCALE_V
+    if "full_scale_v" in header:
+        full_scale_v = _positive(path, header, "full_scale_v", "voltage")
+    bits = BITS
+    if "bits" in header:
+        bits = _integer(path, header, "bits")
+        if bits not in BITS_RANGE:
+            raise CaptureError(f"{path}: bits = {bits} is outside {BITS_RANGE[0]}..{BITS_RANGE[-1]}")
+    return full_scale_v, bits
 
 
 def read_capture(path):
@@ -101,15 +133,16 @@ def read_capture(path):
     code = _integer(path, header, "code")
     if code not in CODES:
         raise CaptureError(f"{path}: code {code} is outside {CODES[0]}..{CODES[-1]}")
-    try:
-        sample_rate_hz = float(header["sample_rate_hz"])
-    except ValueError:
-        raise CaptureError(f"{path}: header sample_rate_hz = '{header['sample_rate_hz']}' is not a number") from None
-    if not math.isfinite(sample_rate_hz) or sample_rate_hz <= 0:
-        raise CaptureError(f"{path}: sample_rate_hz = {header['sample_rate_hz']} is not a positive rate")
+    sample_rate_hz = _positive(path, header, "sample_rate_hz", "rate")
     samples = _integer(path, header, "samples")
     if samples < 2:
         raise CaptureError(f"{path}: samples = {samples}, at least 2 are needed")
+    full_scale_v, bits = _range(path, header)
+    labels = {}
+    for key in ("part", "condition"):
+        if key in header and not header[key]:
+            raise CaptureError(f"{path}: header {key} is empty")
+        labels[key] = header.get(key)
 
     # Column line
     if first >= len(lines) or lines[first].strip() != COLUMNS:
@@ -144,8 +177,28 @@ def read_capture(path):
         raise CaptureError(f"{path}: time step {step:.4g} s before line {first + 3 + index} "
                            f"is not 1/sample_rate_hz = {period:.4g} s (time is not uniform)")
 
+    # The cutoff scales with the time base, so the record as a whole must
+    # agree with the rate far closer than one step does.
+    span = data[-1, 0] - data[0, 0]
+    if abs(span / ((samples - 1) * period) - 1) > SPAN_SLACK:
+        raise CaptureError(f"{path}: the record spans {span:.6g} s where samples and sample_rate_hz give "
+                           f"{(samples - 1) * period:.6g} s (sample rate disagrees with the time column)")
+
+    # Clipping
+    # The top code of a digitiser lies one LSB under its full scale, and a
+    # file may round it, so a sample past 1.5 LSB under either end is taken
+    # as clipped.
+    lsb = 2 * full_scale_v / 2**bits
+    for column, name in ((1, "outp"), (2, "outn")):
+        peak = int(np.argmax(np.abs(data[:, column])))
+        value = data[peak, column]
+        if abs(value) > full_scale_v - 1.5 * lsb:
+            raise CaptureError(f"{path}: {name} reaches {value:+.6f} V at line {first + 2 + peak}, in the end code "
+                               f"of the full scale +-{full_scale_v:g} V at {bits} bits (clipped channel)")
+
     return Capture(path=path, name=path.stem, code=code, sample_rate_hz=sample_rate_hz,
-                   time=data[:, 0], outp=data[:, 1], outn=data[:, 2], header=header)
+                   time=data[:, 0], outp=data[:, 1], outn=data[:, 2], header=header,
+                   part=labels["part"], condition=labels["condition"], full_scale_v=full_scale_v, bits=bits)
 
 
 # ----------------------------------------------------------------------------

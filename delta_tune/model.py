@@ -49,6 +49,14 @@ SFDR_SETTLE_CLOCKS = 2048
 SFDR_SIGMA         = 0.0025
 SFDR_BAND_HZ       = 1e6
 
+# Long tone run for the noise of the cell mismatch
+NOISE_CLOCKS       = 2**20          # 8.53 ms, bins of 117 Hz
+NOISE_TONE_BIN     = 849            # 99.5 kHz, odd as above
+NOISE_HZ           = (1e3, 10e3, 100e3)
+NOISE_BAND         = math.sqrt(2)   # an octave, f / NOISE_BAND to f * NOISE_BAND
+NOISE_TONE_GUARD   = 2              # bins each side of the tone, the Hann main lobe
+NOISE_LEAST_BINS   = 4
+
 # Block runs for the parameters
 NODE             = re.compile(r"^node (\w+) = (\S+)\s*$")
 NODES            = ("dacp", "dacn", "xp", "xn", "outp", "outn", "cmx", "cmo", "gm_vbp", "gm_vbn")
@@ -431,24 +439,24 @@ def _expected_rows(mode, options, substeps):
     return options["clocks"]
 
 
-def _read_output(path, mode, options):
+def _read_output(path, mode, options, dem):
     _, columns = MODES[mode]
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise ModelError(f"the model wrote no output {path}: {error.strerror}") from error
 
-    head = [f"# mode {mode}", f"# columns {' '.join(columns)}"]
-    if lines[:2] != head:
-        raise ModelError(f"{path}: header {lines[:2]} is not {head}")
+    head = [f"# dem {dem}", f"# mode {mode}", f"# columns {' '.join(columns)}"]
+    if lines[:3] != head:
+        raise ModelError(f"{path}: header {lines[:3]} is not {head}")
     substeps = 1
-    body_start = 2
+    body_start = 3
     if mode == "step":
-        match = re.fullmatch(r"# substeps (\d+)", lines[2] if len(lines) > 2 else "")
+        match = re.fullmatch(r"# substeps (\d+)", lines[3] if len(lines) > 3 else "")
         if not match:
             raise ModelError(f"{path}: no substeps line")
         substeps = int(match[1])
-        body_start = 3
+        body_start = 4
 
     end = re.fullmatch(r"# end (\d+)", lines[-1]) if len(lines) > body_start else None
     if end is None:
@@ -470,9 +478,11 @@ def _read_output(path, mode, options):
     return {name: table[:, index].copy() for index, name in enumerate(columns)}
 
 
-def run_model(parameters, workdir, mode, **options):
+def run_model(parameters, workdir, mode, dem=0, **options):
     """Run dt_model_tb once and return its columns as arrays, by name.
 
+    dem is the DEM pin, 0 for the thermometer code and 1 for data-weighted
+    averaging; the step mode bypasses the decoder, so there it changes nothing.
     Modes and their options (all integers, all required):
       step   code_a, code_b, clocks_before, clocks_after. The DAC holds
              code_a, bypassing the modulator, and takes code_b on edge
@@ -483,6 +493,9 @@ def run_model(parameters, workdir, mode, **options):
       level  word, clocks, settle_clocks. Constant word, vo once a clock.
     """
     plusargs = _options(mode, options)
+    if isinstance(dem, bool) or not isinstance(dem, (int, np.integer)) or dem not in (0, 1):
+        raise ModelError(f"dem = {dem!r} is neither 0 nor 1")
+    dem = int(dem)
     binary = binary_path()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -492,7 +505,8 @@ def run_model(parameters, workdir, mode, **options):
 
     write_parameters(parameter_path, parameters, header_lines=[f"model parameters of the {mode} run"])
     output_path.unlink(missing_ok=True)
-    command = [str(binary), f"+params={parameter_path}", f"+mode={mode}", f"+out={output_path}", *plusargs]
+    command = [str(binary), f"+params={parameter_path}", f"+mode={mode}", f"+out={output_path}", f"+dem={dem}",
+               *plusargs]
     try:
         result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
@@ -501,7 +515,7 @@ def run_model(parameters, workdir, mode, **options):
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-5:])
         raise ModelError(f"the model exited with status {result.returncode} in mode {mode}:\n{tail}")
-    return _read_output(output_path, mode, options)
+    return _read_output(output_path, mode, options, dem)
 
 
 # ----------------------------------------------------------------------------
@@ -633,12 +647,65 @@ def redrawn(parameters, seed, sigma=SFDR_SIGMA):
     return with_currents(parameters, draw_cell_currents(seed, sigma=sigma, nominal=nominal))
 
 
-def model_sfdr(parameters, workdir, seed):
+def model_sfdr(parameters, workdir, seed, dem):
     """SFDR of the model with cell currents drawn at SFDR_SIGMA about the
     mean of the given ones, over SFDR_CLOCKS of a full-scale tone."""
-    run = run_model(redrawn(parameters, seed), workdir, "tone", tone_bin=SFDR_TONE_BIN, clocks=SFDR_CLOCKS,
-                    settle_clocks=SFDR_SETTLE_CLOCKS)
+    run = run_model(redrawn(parameters, seed), workdir, "tone", dem=dem, tone_bin=SFDR_TONE_BIN,
+                    clocks=SFDR_CLOCKS, settle_clocks=SFDR_SETTLE_CLOCKS)
     return sfdr_dbc(run["vo"], CLOCK_HZ, SFDR_TONE_BIN)
+
+
+# ----------------------------------------------------------------------------
+# Noise of the cell mismatch
+# ----------------------------------------------------------------------------
+
+def band_density(samples, clock_hz, f_hz, tone_bin, band=NOISE_BAND, guard=NOISE_TONE_GUARD):
+    """Noise density in V/rtHz at f_hz: the one-sided Hann periodogram,
+    averaged in power over f_hz / band to f_hz * band.
+
+    The bins within guard of tone_bin are left out, because the mismatch
+    moves the tone's own amplitude, which is no noise.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 16:
+        raise ModelError("band_density needs a 1-D record of at least 16 samples")
+    if not np.isfinite(samples).all():
+        raise ModelError("the noise record is not finite")
+
+    window = np.hanning(len(samples))
+    power = 2 * np.abs(np.fft.rfft(samples * window))**2 / (clock_hz * np.sum(window**2))
+    bins = np.arange(len(power))
+    frequency = bins * clock_hz / len(samples)
+    chosen = (frequency >= f_hz / band) & (frequency <= f_hz * band) & (np.abs(bins - tone_bin) > guard)
+    if np.count_nonzero(chosen) < NOISE_LEAST_BINS:
+        raise ModelError(f"the band about {f_hz:g} Hz holds {np.count_nonzero(chosen)} bins of the record, "
+                         f"fewer than {NOISE_LEAST_BINS}")
+    return math.sqrt(float(np.mean(power[chosen])))
+
+
+def mismatch_noise(parameters, workdir, seed, dem, clocks=NOISE_CLOCKS, tone_bin=NOISE_TONE_BIN):
+    """Output noise density that the drawn cells add, in V/rtHz at each of NOISE_HZ.
+
+    The model runs a full-scale tone twice, once with the cells drawn as for
+    the SFDR and once with every cell at the mean of that draw, so that the
+    difference of the two outputs is the mismatch alone, through the model's
+    own filter, and holds no gain error of the draw's mean.
+    """
+    workdir = Path(workdir)
+    drawn = redrawn(parameters, seed)
+    mean = float(np.mean([drawn[f"i{k}"] for k in range(CELLS)]))
+    equal = with_currents(drawn, np.full(CELLS, mean))
+
+    outputs = []
+    for name, cells in (("drawn", drawn), ("equal", equal)):
+        run = run_model(cells, workdir / name, "tone", dem=dem, tone_bin=tone_bin, clocks=clocks,
+                        settle_clocks=SFDR_SETTLE_CLOCKS)
+        outputs.append(run["vo"])
+        # About 20 MB each at the default length, so the records go once read.
+        (workdir / name / "tone.txt").unlink()
+
+    difference = outputs[0] - outputs[1]
+    return {f_hz: band_density(difference, CLOCK_HZ, f_hz, tone_bin) for f_hz in NOISE_HZ}
 
 
 # ----------------------------------------------------------------------------

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .capture import CaptureError, read_capture, write_capture
-from .trim import TrimError, choose_from, fit_record
+from .trim import TrimError, choose_from, estimates_of, fit_record
 
 SAMPLE_RATE_HZ = 1e9
 
@@ -51,7 +51,7 @@ def run(wrdata, code, capture, raw):
                   extra_header=[f"source = ngspice transient {Path(wrdata).name}"])
     record = read_capture(capture)
     fit = fit_record(record)
-    choice = choose_from([(record.name, record.path, record.code, fit.cutoff_hz)])
+    choice = choose_from(estimates_of([record], [fit], [record.name]))
     write_code_raw(raw, choice.code, choice.predicted_cutoff_hz)
     return fit, choice
 
@@ -74,7 +74,8 @@ def main(argv=None):
     # Plain words, not 'name = number', so that sign-off reads no figure here.
     print(f"trim capture: cutoff {fit.cutoff_hz / 1e6:.4f} MHz, q {fit.q:.3f}, "
           f"step {fit.v_final - fit.v_start:.4f} V, start {fit.t0_s * 1e9:.1f} ns, "
-          f"code {choice.code}, predicted {choice.predicted_cutoff_hz / 1e6:.4f} MHz")
+          f"code {choice.code}, predicted {choice.predicted_cutoff_hz / 1e6:.4f} MHz, "
+          f"estimated error {100 * choice.error_rel:.4f}%")
     return 0
 
 

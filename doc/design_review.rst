@@ -465,14 +465,19 @@ listed in the following table.
      - The trim procedure refused every capture with a digitiser's noise,
        because its settling test took the peak-to-peak of the raw tail.
      - blocks production use
-     - Open: the production trim is not built yet.
-     - listed in ``signoff/pending``
+     - Settling is judged over at least 2 us after the fitted start against
+       the noise that the capture shows; the cutoff's error is estimated
+       from the fit, captures of one part are averaged, and clipped,
+       unsettled and mislabelled captures are refused.
+     - ``tests/test_trim.py``: captures at 100 MS/s to 1 GS/s, 0.3 and
+       1.5 mV, 5 mV offset and 1% gain mismatch, 12 bits
    * - 40
      - One trim at 27 C does not hold over temperature: the cutoff at a
        fixed code falls about 7.8% from -40 to 125 C at ss.
      - loses the product's purpose
-     - Open: the production trim is not built yet.
-     - listed in ``signoff/pending``
+     - rhigh across the degeneration resistor of Gm2, Gm3 and Gm4 (case 45).
+     - ``signoff/one_trim.toml``: bench ``one_trim`` at tt, ss and ff with
+       four mismatch samples (rows one_trim_cutoff, one_trim_drift)
    * - 41
      - Flicker noise set the noise corner near 100 kHz: 209 to 390
        nV/rtHz at 1 kHz against the oscillator's budget of 63 nV/rtHz, and
@@ -481,7 +486,7 @@ listed in the following table.
      - Tails, fixed sinks and the core's mirrors 8 um long, Gm3 and Gm4
        pairs of 20 um2; 10 kHz met, 1 kHz improved to 184 nV/rtHz and
        listed after three attempts.
-     - ``noise`` (rows noise_10k and noise_1k at codes 0, 6 and 15, the
+     - ``noise`` (rows noise_10k and noise_1k at codes 0, 7 and 15, the
        contributors at 1 kHz; noise_100 printed)
    * - 42
      - The two mismatch rows ran the same 20 sweeps of the extracted array
@@ -495,9 +500,8 @@ listed in the following table.
 
 The plan for close-in noise, linearity, the production trim, the DEM mode
 and the drawn filter was read against the landed schematics, the kit's
-resistor models and the CI logs, by arithmetic. The findings that bear on
-the transconductors are listed in the following table. Those on the
-production trim come with it.
+resistor models and the CI logs, by arithmetic. Its findings are listed
+in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -517,7 +521,7 @@ production trim come with it.
      - The amplifiers drive only the loop sinks, which stay 4 um long (6 um
        loop sinks gave 47.2 degrees); MP1 and MP3 branches carry 80 and 40 uA
        to charge VBP and VBN.
-     - ``cm_loop`` at codes 0, 6 and 15; ``startup``; ``power``
+     - ``cm_loop`` at codes 0, 7 and 15; ``startup``; ``power``
    * - 44
      - More degeneration is not a noise lever: with Gm fixed by the cutoff a
        pair's flicker passes through Gm, and the tails' share of the output
@@ -527,3 +531,41 @@ production trim come with it.
      - Length of the current sources and area of the pairs are the levers;
        the degeneration resistors carry no DC current.
      - ``noise`` contributors at 1 kHz
+   * - 45
+     - The temperature compensation first suggested had the wrong sign
+       (rsil, +3100 ppm/K) and its place moved the bias: rhigh in the core
+       resistor moves every tail and sink current by +19% at 125 C and +35%
+       at ff with low resistors. In series with the degeneration rppd, an
+       rhigh share still left the cutoff at 125 C 1.04% high at ss and 1.04%
+       low at ff, because rhigh's sheet spread (-25% to +25%) is wider than
+       rppd's (-10% to +10%), so its share falls at the low resistor corner,
+       where the drift is worst.
+     - breaks the one-trim goal
+     - rhigh in parallel with the degeneration rppd of Gm2, Gm3 and Gm4 (42%
+       and 24% of the conductance), which carries no DC current; its share
+       then rises at the low resistor corner. Gm1 has 18% of rhigh in series,
+       so that the DC gain holds. The core resistor stays rppd.
+     - ``one_trim``; ``headroom`` at codes 1 and 30; ``filter_hd3`` for
+       rhigh's linearity
+   * - 46
+     - One trim at 27 C could not meet +-5% with the law (14 + code) / 20:
+       3.45% of quantisation, 0.4% of ratio error and 1.19% of drift from 27
+       to 125 C give 5.04%.
+     - breaks the one-trim goal
+     - Law (16 + code) / 23, nominal code 7, the unit scaled by 20/23 (3.1%
+       worst quantisation); trim_ratio within 0.5%; end codes accepted
+       within 3.25%; drift within 1% of the 27 C value.
+     - rows trim_ratio (every sign-off corner and the crossing) and
+       one_trim_drift; ``tests/test_trim.py`` on both sides of every bound
+   * - 47
+     - A noise-scaled settling test lets late steps through, and one capture
+       is too noisy at low rates: a test on the last 10% of a record passes
+       a step that ends 0.9 us after it, and one capture's cutoff scatters by
+       about 2.8% rms at 100 MS/s and 1.5 mV with the 48 mV production step.
+     - blocks production use
+     - Settling over at least 2 us after the fitted start; the cutoff's
+       error from the fit and the measured noise; captures averaged and the
+       part refused, with the number of captures still needed, while the
+       error exceeds 0.25%.
+     - ``tests/test_trim.py``: late step refused, averaging, the error
+       estimate against the scatter of seeded captures

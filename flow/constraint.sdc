@@ -32,6 +32,13 @@ set_input_delay -max 4.0 -clock CLK $inputs
 set_input_delay -min 0.1 -clock CLK $inputs
 set_input_transition 0.20 $inputs
 
+# DEM is a static strap, set before reset is released and left alone while
+# the clock runs, so no path from it is timed. A change with the clock
+# running may leave the registers with a mix of both modes for one clock,
+# and any pointer value, 31 included, is back within 0 to 30 after the next
+# edge.
+set_false_path -from [get_ports DEM]
+
 # Outputs --------------------------------------------------------------------
 
 # THERM feeds the 31 latches of the cell array, which take CLK from the same

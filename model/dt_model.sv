@@ -8,6 +8,7 @@ module dt_model #(
     input  logic        CLK,
     input  logic        RST_N,
     input  logic [15:0] WORD,
+    input  logic        DEM,
     input  logic        BYPASS,
     input  logic [4:0]  BYPASS_CODE,
     output logic [30:0] THERM,
@@ -212,6 +213,7 @@ module dt_model #(
         .CLK   (CLK),
         .RST_N (RST_N),
         .WORD  (WORD),
+        .DEM   (DEM),
         .THERM (THERM)
     );
 

@@ -14,6 +14,7 @@ module dt_model_tb;
     logic        clk;
     logic        rst_n       = 1'b0;
     logic [15:0] word        = 16'h8000;
+    logic        dem         = 1'b0;
     logic        bypass      = 1'b0;
     logic [4:0]  bypass_code = 5'd16;
     logic [30:0] therm;
@@ -34,6 +35,7 @@ module dt_model_tb;
         .CLK         (clk),
         .RST_N       (rst_n),
         .WORD        (word),
+        .DEM         (dem),
         .BYPASS      (bypass),
         .BYPASS_CODE (bypass_code),
         .THERM       (therm),
@@ -169,9 +171,14 @@ module dt_model_tb;
             $fatal(1, "dt_model_tb: +out=PATH is missing");
         if (mode != "step" && mode != "tone" && mode != "level")
             $fatal(1, "dt_model_tb: unknown mode %s", mode);
+
+        // DEM is a static pin, so it is set before the first clock edge.
+        dem = 1'(count_arg("dem", 0, 1));
+
         out = $fopen(out_path, "w");
         if (out == 0)
             $fatal(1, "dt_model_tb: cannot write %s", out_path);
+        $fwrite(out, "# dem %0d\n", dem);
 
         if (mode == "step")
             run_step();

@@ -6,6 +6,7 @@ module dt_logic (
     input  logic        CLK,
     input  logic        RST_N,
     input  logic [15:0] WORD,
+    input  logic        DEM,        // static: 0 thermometer, 1 data-weighted averaging
     output logic [30:0] THERM
 );
 
@@ -21,6 +22,7 @@ module dt_logic (
     dt_thermometer u_thermometer (
         .clk   (CLK),
         .rst_n (RST_N),
+        .dem   (DEM),
         .code  (code),
         .therm (THERM)
     );

@@ -5,10 +5,10 @@
 `timescale 1ps / 1ps
 
 // d_cosim lists vector bits MSB first, so the first node of each bridge is
-// din[17] (WORD15) and dout[30] (THERM30). One vector each way, because
+// din[18] (DEM) and dout[30] (THERM30). One vector each way, because
 // vlnggen reorders ports.
 module dt_logic_cosim (
-    input  logic [17:0] din,
+    input  logic [18:0] din,
     output logic [30:0] dout
 );
 
@@ -16,6 +16,7 @@ module dt_logic_cosim (
         .CLK   (din[0]),
         .RST_N (din[1]),
         .WORD  (din[17:2]),
+        .DEM   (din[18]),
         .THERM (dout)
     );
 

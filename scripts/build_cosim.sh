@@ -51,7 +51,7 @@ if grep -q '%Error' "$out/verilator/vlnggen.log"; then
 fi
 [[ -f $out/verilator/.so ]] \
     || die "vlnggen made no library, see $out/verilator/vlnggen.log"
-grep -qx 'VL_DATA(,din,17,0)' "$out/verilator/_obj_dir/inputs.h" \
+grep -qx 'VL_DATA(,din,18,0)' "$out/verilator/_obj_dir/inputs.h" \
     || die "unexpected input ports in $out/verilator/_obj_dir/inputs.h"
 grep -qx 'VL_DATA(,dout,30,0)' "$out/verilator/_obj_dir/outputs.h" \
     || die "unexpected output ports in $out/verilator/_obj_dir/outputs.h"

@@ -4,14 +4,17 @@
 # ============================================================================
 # Reads what the benches wrote in their run folders and draws four small PNGs:
 #   step_corners.png    whole-macro step (macro_step.txt) at every corner
-#   response_codes.png  filter response at trim codes 0, 6 and 15 (noise bench)
+#   response_codes.png  filter response at trim codes 0, 7 and 15 (noise bench)
 #   noise_spectrum.png  output noise at code 0, its largest groups, the budget
 #   trim_law.png        cutoff against code: designed law and the transistors
+#   one_trim.png        cutoff over temperature and supply after one trim at 27 C
+#                       (from the one_trim configuration's run, a second folder)
 # A missing or malformed file stops the script, so no plot is made from part
 # of a run.
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -22,15 +25,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-CODES = (0, 6, 15)
-NOMINAL_CODE = 6
+CODES = (0, 7, 15)
+NOMINAL_CODE = 7
 NOISE_CODE = 0             # the noisiest code, with the least Gm
 NOISE_CORNER = "ss_hot"    # the noisiest corner
 SPEC_NOISE_NV = 80
 # The oscillator's own noise as a tuning-input density (reference thesis,
 # section 4.1.1): frequency (Hz), nV/rtHz
 OSCILLATOR_BUDGET = ((100, 100), (1e3, 63), (10e3, 112))
-FIXED_UNITS = 14           # designed law: cutoff in proportion to 14 + code
+FIXED_UNITS = 16           # designed law: cutoff in proportion to 16 + code
 STEP_AT_S = 200e-9         # word step of the macro_step bench
 SIZE = (5.0, 3.2)
 DPI = 100
@@ -139,7 +142,7 @@ def plot_response(runs, out):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("OUTP - OUTN over DACP - DACN (dB)")
     axis.set_ylim(-60, 5)
-    finish(figure, axis, out / "response_codes.png", "Filter response at trim codes 0, 6, 15, tt, .ac")
+    finish(figure, axis, out / "response_codes.png", "Filter response at trim codes 0, 7, 15, tt, .ac")
 
 
 def plot_noise(runs, out):
@@ -171,7 +174,7 @@ def plot_trim_law(runs, out):
     codes = np.arange(16)
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     axis.plot(codes, (FIXED_UNITS + codes) / (FIXED_UNITS + NOMINAL_CODE), "k-", linewidth=0.8,
-              label="designed, (14 + code) / 20")
+              label="designed, (16 + code) / 23")
     cutoffs = {}
     for code in CODES:
         for corner, path in files_by_corner(runs, "noise", f"response_code{code}.txt").items():
@@ -183,14 +186,54 @@ def plot_trim_law(runs, out):
     axis.set_ylabel(f"cutoff over cutoff at code {NOMINAL_CODE}")
     finish(figure, axis, out / "trim_law.png", "Trim law: designed against the transistors' .ac cutoff")
     for corner in CORNERS:
-        print("plot_datasheet: cutoff at codes 0, 6, 15, " + corner + ": "
+        print("plot_datasheet: cutoff at codes 0, 7, 15, " + corner + ": "
               + ", ".join(f"{cutoffs[corner, code] / 1e6:.4f} MHz" for code in CODES))
+
+
+ONE_TRIM_CORNERS = ("tt", "ss", "ff")
+POINT = re.compile(r"^point (\S+) V, (\S+) C: cutoff (\S+) MHz, drift from 27 C and 1.2 V (\S+) %$")
+
+
+def one_trim_points(runs):
+    """{(corner, sample folder): [(vdd, temperature, drift %)]} from the one_trim bench's logs."""
+    found = {}
+    for path in sorted((runs / "one_trim").glob("*/run.log")):
+        corner = path.parent.name.split("_sample_")[0]
+        if corner not in ONE_TRIM_CORNERS:
+            raise PlotError(f"{path}: corner {corner} is not one of {', '.join(ONE_TRIM_CORNERS)}")
+        points = [(float(m[1]), float(m[2]), float(m[4])) for line in path.read_text().splitlines()
+                  if (m := POINT.match(line))]
+        if len(points) != 9:
+            raise PlotError(f"{path}: {len(points)} points, not 9")
+        found[corner, path.parent.name] = points
+    missing = [corner for corner in ONE_TRIM_CORNERS if not any(key[0] == corner for key in found)]
+    if missing:
+        raise PlotError(f"one_trim: no run at {', '.join(missing)} under {runs / 'one_trim'}")
+    return found
+
+
+def plot_one_trim(runs, out):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    colours = dict(zip(ONE_TRIM_CORNERS, ("k", "tab:blue", "tab:red")))
+    styles = {1.08: ":", 1.2: "-", 1.32: "--"}
+    labelled = set()
+    for (corner, _), points in one_trim_points(runs).items():
+        for vdd, style in styles.items():
+            line = sorted((temperature, drift) for supply, temperature, drift in points if supply == vdd)
+            label = f"{corner}, {vdd} V" if (corner, vdd) not in labelled else None
+            labelled.add((corner, vdd))
+            axis.plot(*zip(*line), style, color=colours[corner], linewidth=0.8, marker=".", label=label)
+    axis.axhspan(-1, 1, color="0.9", zorder=0)
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("cutoff against 27 C, 1.2 V (%)")
+    finish(figure, axis, out / "one_trim.png", "One trim at 27 C and 1.2 V, .ac at the returned code")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet curves from a sign-off run's folders.")
     parser.add_argument("runs", type=Path, help="the spec folder of the run, holding one folder a bench")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
+    parser.add_argument("--one-trim", type=Path, help="the spec folder of the one_trim configuration's run")
     arguments = parser.parse_args(argv)
     if not arguments.runs.is_dir():
         print(f"plot_datasheet: {arguments.runs} is not a folder", file=sys.stderr)
@@ -201,6 +244,8 @@ def main(argv=None):
         plot_response(arguments.runs, arguments.out)
         plot_noise(arguments.runs, arguments.out)
         plot_trim_law(arguments.runs, arguments.out)
+        if arguments.one_trim is not None:
+            plot_one_trim(arguments.one_trim, arguments.out)
     except PlotError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1

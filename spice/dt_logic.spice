@@ -4,7 +4,7 @@
 
 .subckt dt_logic CLK RST_N
 + WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7 WORD8 WORD9 WORD10 WORD11
-+ WORD12 WORD13 WORD14 WORD15
++ WORD12 WORD13 WORD14 WORD15 DEM
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9
 + THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18
 + THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27
@@ -15,14 +15,16 @@
 * Input bridges
 * ----------------------------------------------------------------------------
 
-* Nodes run MSB first into din = {WORD[15:0], RST_N, CLK}
+* Nodes run MSB first into din = {DEM, WORD[15:0], RST_N, CLK}
 Ain [
++ %vd(DEM VSSD)
 + %vd(WORD15 VSSD) %vd(WORD14 VSSD) %vd(WORD13 VSSD) %vd(WORD12 VSSD)
 + %vd(WORD11 VSSD) %vd(WORD10 VSSD) %vd(WORD9 VSSD) %vd(WORD8 VSSD)
 + %vd(WORD7 VSSD) %vd(WORD6 VSSD) %vd(WORD5 VSSD) %vd(WORD4 VSSD)
 + %vd(WORD3 VSSD) %vd(WORD2 VSSD) %vd(WORD1 VSSD) %vd(WORD0 VSSD)
 + %vd(RST_N VSSD) %vd(CLK VSSD)
 + ] [
++ dem_d
 + word15_d word14_d word13_d word12_d word11_d word10_d word9_d word8_d
 + word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d rst_n_d
 + clk_d
@@ -40,6 +42,7 @@ Ain [
 * ----------------------------------------------------------------------------
 
 Alogic [
++ dem_d
 + word15_d word14_d word13_d word12_d word11_d word10_d word9_d word8_d
 + word7_d word6_d word5_d word4_d word3_d word2_d word1_d word0_d rst_n_d
 + clk_d

@@ -5,7 +5,7 @@
 .subckt dt_macro CLK RST_N
 + WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7
 + WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
-+ TRIM0 TRIM1 TRIM2 TRIM3 IREF OUTP OUTN VDDA VSSA VDDD VSSD
++ TRIM0 TRIM1 TRIM2 TRIM3 DEM IREF OUTP OUTN VDDA VSSA VDDD VSSD
 
 * clock tree ------------------------------------------------------------------
 * One kit buffer drives the latch row and the logic, so both see one edge.
@@ -19,7 +19,7 @@ xwclk   clk_int VSSD cparasitic c=30f
 * modulator and thermometer decoder -----------------------------------------
 xlogic clk_int RST_N
 + WORD0 WORD1 WORD2 WORD3 WORD4 WORD5 WORD6 WORD7
-+ WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15
++ WORD8 WORD9 WORD10 WORD11 WORD12 WORD13 WORD14 WORD15 DEM
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
 + VDDD VSSD dt_logic

@@ -443,3 +443,19 @@ def test_columns_missing_or_garbled(tmp_path, text, message):
         path.write_text(text)
     with pytest.raises(BenchError, match=message):
         macro_step.read_columns(path, ["v(xp)", "v(xn)"])
+
+
+def test_series_resistor_nodes_get_no_start_level():
+    lines = [
+        ".subckt dt_gm1 INP OUTP VDDA VSSA",
+        "XR16 SP16 RM16 VSSA rppd w=0.5e-6 l=500e-6 m=16 b=0",
+        "XRH16 RM16 SN16 VSSA rhigh w=0.5e-6 l=20e-6 m=16 b=0",
+        "XMPP16 OUTP INP SP16 SP16 sg13_lv_pmos w=7.8u l=3.3u ng=1 m=16",
+        "XMPN16 VSSA INP SN16 SN16 sg13_lv_pmos w=7.8u l=3.3u ng=1 m=16",
+        ".ends",
+        ".subckt dt_biquad_cmfb INP OUTP VDDA VSSA",
+        "XG1 INP OUTP VDDA VSSA dt_gm1",
+        ".ends",
+    ]
+    start = {"xdut.xfilter.xb.xg1.rm16": 0.7, "xdut.xfilter.xb.xg1.sp16": 0.7, "outp": 0.2}
+    assert macro_step.without_resistor_nodes(start, lines) == {"xdut.xfilter.xb.xg1.sp16": 0.7, "outp": 0.2}

@@ -66,10 +66,11 @@ def test_peaked_q_and_cutoff():
 # Model runs
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("dem", [0, 1])
 @pytest.mark.parametrize("word", [0x4000, 0xC000, 0x1234])
-def test_settled_level(binary, tmp_path, word):
+def test_settled_level(binary, tmp_path, word, dem):
     designed = model.designed_parameters()
-    run = model.run_model(designed, tmp_path, "level", word=word, clocks=4096, settle_clocks=1024)
+    run = model.run_model(designed, tmp_path, "level", dem=dem, word=word, clocks=4096, settle_clocks=1024)
     level = 2.5 + 26 * word / 65536
     current, resistance = designed["i0"], designed["rp"]
     expected = model.dc_gain(designed) * resistance * current * (2 * level - 31)
@@ -138,9 +139,9 @@ def test_missing_file_in_reader(tmp_path):
         model.read_parameters(tmp_path / "absent.params")
 
 
-def run_binary(binary, path, tmp_path):
+def run_binary(binary, path, tmp_path, dem=("+dem=0",)):
     output = tmp_path / "level.txt"
-    return subprocess.run([str(binary), f"+params={path}", "+mode=level", f"+out={output}",
+    return subprocess.run([str(binary), f"+params={path}", "+mode=level", f"+out={output}", *dem,
                            "+word=16384", "+clocks=16", "+settle_clocks=0"],
                           capture_output=True, text=True, timeout=60)
 
@@ -166,6 +167,37 @@ def test_missing_file_in_binary(binary, tmp_path):
     result = run_binary(binary, tmp_path / "absent.params", tmp_path)
     assert result.returncode != 0
     assert "cannot open" in result.stdout + result.stderr
+
+
+# ----------------------------------------------------------------------------
+# DEM pin
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("dem, message", [((), "+dem=N is missing"), (("+dem=2",), "outside 0 to 1")])
+def test_bad_dem_in_binary(binary, tmp_path, dem, message):
+    path = tmp_path / "designed.params"
+    path.write_text(designed_text())
+    result = run_binary(binary, path, tmp_path, dem=dem)
+    assert result.returncode != 0
+    assert message in result.stdout + result.stderr
+    assert not (tmp_path / "level.txt").exists()
+
+
+@pytest.mark.parametrize("dem", [2, -1, True, 1.0, "1"])
+def test_bad_dem_in_driver(tmp_path, dem):
+    with pytest.raises(ModelError, match="neither 0 nor 1"):
+        model.run_model(model.designed_parameters(), tmp_path, "level", dem=dem, word=0x8000, clocks=16,
+                        settle_clocks=0)
+
+
+def test_record_of_the_other_mode_is_refused(binary, tmp_path):
+    run = model.run_model(model.designed_parameters(), tmp_path, "level", dem=1, word=0x8000, clocks=16,
+                          settle_clocks=0)
+    assert len(run["vo"]) == 16
+    record = tmp_path / "level.txt"
+    assert record.read_text().startswith("# dem 1\n# mode level\n")
+    with pytest.raises(ModelError, match="header"):
+        model._read_output(record, "level", {"word": 0x8000, "clocks": 16, "settle_clocks": 0}, 0)
 
 
 # ----------------------------------------------------------------------------

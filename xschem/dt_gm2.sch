@@ -7,7 +7,7 @@ E {}
 T {------------------------------------------------------------------
 dt_gm2.sch   segmented transconductor, half of Gm2
 ------------------------------------------------------------------} -400 -1100 0 0 0.4 0.4 {}
-T {Segments: 14 fixed units, then 8, 4, 2, 1 units on T3..T0.
+T {Segments: 16 fixed units, then 8, 4, 2, 1 units on T3..T0.
 Each segment switches its tails, fixed sinks and loop sinks together.} -400 -980 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -800 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -760 0 0 {name=p2 lab=INN}
@@ -23,108 +23,116 @@ C {devices/ipin.sym} -300 -400 0 0 {name=p11 lab=VCM}
 C {devices/iopin.sym} -300 -320 0 0 {name=p12 lab=VDDA}
 C {devices/iopin.sym} -300 -280 0 0 {name=p13 lab=VSSA}
 
-T {---- always-on segment, 14 units ----} 0 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MTP14 l=8u w=44.8u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
+T {---- always-on segment, 16 units ----} 0 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -800 0 0 {name=MTP16 l=8u w=29.22u ng=6 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -800 0 0 {name=l1 lab=VBP}
 C {devices/lab_pin.sym} 120 -830 0 1 {name=l2 lab=VDDA}
 C {devices/lab_pin.sym} 120 -800 0 1 {name=l3 lab=VDDA}
-C {devices/lab_pin.sym} 120 -770 0 1 {name=l4 lab=SP14}
-T {4 uA per unit, 8 fingers of 5.6u/8u as core MP1: long for flicker, wide for headroom} 130 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MTN14 l=8u w=44.8u ng=8 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 120 -770 0 1 {name=l4 lab=SP16}
+T {2.9 uA per unit, 6 fingers of 4.87u/8u at core MP1's density: long for flicker, wide for headroom} 130 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MTN16 l=8u w=29.22u ng=6 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -800 0 0 {name=l5 lab=VBP}
 C {devices/lab_pin.sym} 420 -830 0 1 {name=l6 lab=VDDA}
 C {devices/lab_pin.sym} 420 -800 0 1 {name=l7 lab=VDDA}
-C {devices/lab_pin.sym} 420 -770 0 1 {name=l8 lab=SN14}
-T {split tail, same as MTP14} 430 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=R14 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=14}
-C {devices/lab_pin.sym} 250 -730 0 0 {name=l9 lab=SP14}
-C {devices/lab_pin.sym} 250 -670 0 0 {name=l10 lab=SN14}
-T {126k per unit, gm R about 5; two cells make Gm2} 270 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MPP14 l=2.5u w=9u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -770 0 1 {name=l8 lab=SN16}
+T {split tail, same as MTP16} 430 -850 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 250 -700 0 0 {name=R16 w=0.5e-6 l=367.48e-6 model=rppd body=VSSA spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rhigh.sym} 310 -700 0 0 {name=RH16 w=0.5e-6 l=203.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=16}
+T {rhigh across R16, 24% of the conductance: cancels the cutoff's drift with the Gm4 and Gm3 cells} 330 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 310 -730 0 0 {name=lrh16a lab=SP16}
+C {devices/lab_pin.sym} 310 -670 0 0 {name=lrh16b lab=SN16}
+C {devices/lab_pin.sym} 250 -730 0 0 {name=l9 lab=SP16}
+C {devices/lab_pin.sym} 250 -670 0 0 {name=l10 lab=SN16}
+T {rppd, 144k per unit with RH16 across it: gm R about 5, two cells make Gm2} 270 -710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MPP16 l=2.5u w=7.825u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l11 lab=INP}
-C {devices/lab_pin.sym} 120 -630 0 1 {name=l12 lab=SP14}
-C {devices/lab_pin.sym} 120 -600 0 1 {name=l13 lab=SP14}
+C {devices/lab_pin.sym} 120 -630 0 1 {name=l12 lab=SP16}
+C {devices/lab_pin.sym} 120 -600 0 1 {name=l13 lab=SP16}
 C {devices/lab_pin.sym} 120 -570 0 1 {name=l14 lab=OUTN}
-T {gm 43 uS per unit at 4 uA, 2.5u for headroom} 130 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPN14 l=2.5u w=9u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
+T {gm 34 uS per unit at 2.9 uA, 7.8u wide: a narrower pair lifts the tails toward triode at 1.08 V} 130 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -600 0 0 {name=MPN16 l=2.5u w=7.825u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l15 lab=INN}
-C {devices/lab_pin.sym} 420 -630 0 1 {name=l16 lab=SN14}
-C {devices/lab_pin.sym} 420 -600 0 1 {name=l17 lab=SN14}
+C {devices/lab_pin.sym} 420 -630 0 1 {name=l16 lab=SN16}
+C {devices/lab_pin.sym} 420 -600 0 1 {name=l17 lab=SN16}
 C {devices/lab_pin.sym} 420 -570 0 1 {name=l18 lab=OUTP}
-T {pair half, as MPP14} 430 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MFP14 l=8.6u w=36u ng=6 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {pair half, as MPP16} 430 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -400 0 0 {name=MFP16 l=8.6u w=23.46u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l19 lab=VBN}
 C {devices/lab_pin.sym} 120 -430 0 1 {name=l20 lab=OUTP}
 C {devices/lab_pin.sym} 120 -370 0 1 {name=l21 lab=VSSA}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l22 lab=VSSA}
-T {0.70 of tail, 6u fingers 8.6u long: the loop quarter also covers the mirror error} 130 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MFN14 l=8.6u w=36u ng=6 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {0.72 of tail, 5.9u fingers 8.6u long: narrower fingers gave 0.63, the loop quarter also covers the mirror error} 130 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -400 0 0 {name=MFN16 l=8.6u w=23.46u ng=4 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l23 lab=VBN}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l24 lab=OUTN}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l25 lab=VSSA}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l26 lab=VSSA}
-T {fixed sink, as MFP14} 430 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MLP14 l=4u w=6u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
+T {fixed sink, as MFP16} 430 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -250 0 0 {name=MLP16 l=4u w=3.92u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -250 0 0 {name=l27 lab=VCM}
 C {devices/lab_pin.sym} 120 -280 0 1 {name=l28 lab=OUTP}
 C {devices/lab_pin.sym} 120 -220 0 1 {name=l29 lab=VSSA}
 C {devices/lab_pin.sym} 120 -250 0 1 {name=l30 lab=VSSA}
 T {1/4 of tail, 4u long as the amplifier diode: its gates set the loop pole} 130 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MLN14 l=4u w=6u ng=2 m=14 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -250 0 0 {name=MLN16 l=4u w=3.92u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l31 lab=VCM}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l32 lab=OUTN}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l33 lab=VSSA}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l34 lab=VSSA}
-T {loop sink, as MLP14} 430 -270 0 0 0.2 0.2 {}
+T {loop sink, as MLP16} 430 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 8 units, T3 ----} 700 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MTP8 l=8u w=44.8u ng=8 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=MTP8 l=8u w=29.22u ng=6 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -800 0 0 {name=l35 lab=TAILG8}
 C {devices/lab_pin.sym} 820 -830 0 1 {name=l36 lab=VDDA}
 C {devices/lab_pin.sym} 820 -800 0 1 {name=l37 lab=VDDA}
 C {devices/lab_pin.sym} 820 -770 0 1 {name=l38 lab=SP8}
 T {unit tail, 8 units} 830 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MTN8 l=8u w=44.8u ng=8 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MTN8 l=8u w=29.22u ng=6 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -800 0 0 {name=l39 lab=TAILG8}
 C {devices/lab_pin.sym} 1120 -830 0 1 {name=l40 lab=VDDA}
 C {devices/lab_pin.sym} 1120 -800 0 1 {name=l41 lab=VDDA}
 C {devices/lab_pin.sym} 1120 -770 0 1 {name=l42 lab=SN8}
 T {unit tail, 8 units} 1130 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 950 -700 0 0 {name=R8 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 950 -700 0 0 {name=R8 w=0.5e-6 l=367.48e-6 model=rppd body=VSSA spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rhigh.sym} 1010 -700 0 0 {name=RH8 w=0.5e-6 l=203.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=8}
+T {unit rhigh, 8 units} 1030 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1010 -730 0 0 {name=lrh8a lab=SP8}
+C {devices/lab_pin.sym} 1010 -670 0 0 {name=lrh8b lab=SN8}
 C {devices/lab_pin.sym} 950 -730 0 0 {name=l43 lab=SP8}
 C {devices/lab_pin.sym} 950 -670 0 0 {name=l44 lab=SN8}
 T {unit resistor, 8 units} 970 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPP8 l=2.5u w=9u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPP8 l=2.5u w=7.825u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l45 lab=INP}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l46 lab=SP8}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l47 lab=SP8}
 C {devices/lab_pin.sym} 820 -570 0 1 {name=l48 lab=OUTN}
 T {unit pair half, 8 units} 830 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=MPN8 l=2.5u w=9u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=MPN8 l=2.5u w=7.825u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l49 lab=INN}
 C {devices/lab_pin.sym} 1120 -630 0 1 {name=l50 lab=SN8}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l51 lab=SN8}
 C {devices/lab_pin.sym} 1120 -570 0 1 {name=l52 lab=OUTP}
 T {unit pair half, 8 units} 1130 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=8.6u w=36u ng=6 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=8.6u w=23.46u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l53 lab=FIXG8}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l54 lab=OUTP}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l55 lab=SINKP8}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l56 lab=VSSA}
 T {unit fixed sink, 8 units} 830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MFN8 l=8.6u w=36u ng=6 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MFN8 l=8.6u w=23.46u ng=4 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l57 lab=FIXG8}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l58 lab=OUTN}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l59 lab=SINKN8}
 C {devices/lab_pin.sym} 1120 -400 0 1 {name=l60 lab=VSSA}
 T {unit fixed sink, 8 units} 1130 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=MLP8 l=4u w=6u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -250 0 0 {name=MLP8 l=4u w=3.92u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -250 0 0 {name=l61 lab=LOOPG8}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l62 lab=OUTP}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l63 lab=SINKP8}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l64 lab=VSSA}
 T {unit loop sink, 8 units} 830 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MLN8 l=4u w=6u ng=2 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=MLN8 l=4u w=3.92u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l65 lab=LOOPG8}
 C {devices/lab_pin.sym} 1120 -280 0 1 {name=l66 lab=OUTN}
 C {devices/lab_pin.sym} 1120 -220 0 1 {name=l67 lab=SINKN8}
@@ -132,53 +140,57 @@ C {devices/lab_pin.sym} 1120 -250 0 1 {name=l68 lab=VSSA}
 T {unit loop sink, 8 units} 1130 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 4 units, T2 ----} 1400 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MTP4 l=8u w=44.8u ng=8 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -800 0 0 {name=MTP4 l=8u w=29.22u ng=6 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -800 0 0 {name=l69 lab=TAILG4}
 C {devices/lab_pin.sym} 1520 -830 0 1 {name=l70 lab=VDDA}
 C {devices/lab_pin.sym} 1520 -800 0 1 {name=l71 lab=VDDA}
 C {devices/lab_pin.sym} 1520 -770 0 1 {name=l72 lab=SP4}
 T {unit tail, 4 units} 1530 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -800 0 0 {name=MTN4 l=8u w=44.8u ng=8 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -800 0 0 {name=MTN4 l=8u w=29.22u ng=6 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -800 0 0 {name=l73 lab=TAILG4}
 C {devices/lab_pin.sym} 1820 -830 0 1 {name=l74 lab=VDDA}
 C {devices/lab_pin.sym} 1820 -800 0 1 {name=l75 lab=VDDA}
 C {devices/lab_pin.sym} 1820 -770 0 1 {name=l76 lab=SN4}
 T {unit tail, 4 units} 1830 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1650 -700 0 0 {name=R4 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 1650 -700 0 0 {name=R4 w=0.5e-6 l=367.48e-6 model=rppd body=VSSA spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rhigh.sym} 1710 -700 0 0 {name=RH4 w=0.5e-6 l=203.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=4}
+T {unit rhigh, 4 units} 1730 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1710 -730 0 0 {name=lrh4a lab=SP4}
+C {devices/lab_pin.sym} 1710 -670 0 0 {name=lrh4b lab=SN4}
 C {devices/lab_pin.sym} 1650 -730 0 0 {name=l77 lab=SP4}
 C {devices/lab_pin.sym} 1650 -670 0 0 {name=l78 lab=SN4}
 T {unit resistor, 4 units} 1670 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MPP4 l=2.5u w=9u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MPP4 l=2.5u w=7.825u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l79 lab=INP}
 C {devices/lab_pin.sym} 1520 -630 0 1 {name=l80 lab=SP4}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l81 lab=SP4}
 C {devices/lab_pin.sym} 1520 -570 0 1 {name=l82 lab=OUTN}
 T {unit pair half, 4 units} 1530 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MPN4 l=2.5u w=9u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MPN4 l=2.5u w=7.825u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l83 lab=INN}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l84 lab=SN4}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l85 lab=SN4}
 C {devices/lab_pin.sym} 1820 -570 0 1 {name=l86 lab=OUTP}
 T {unit pair half, 4 units} 1830 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=8.6u w=36u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=8.6u w=23.46u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l87 lab=FIXG4}
 C {devices/lab_pin.sym} 1520 -430 0 1 {name=l88 lab=OUTP}
 C {devices/lab_pin.sym} 1520 -370 0 1 {name=l89 lab=SINKP4}
 C {devices/lab_pin.sym} 1520 -400 0 1 {name=l90 lab=VSSA}
 T {unit fixed sink, 4 units} 1530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MFN4 l=8.6u w=36u ng=6 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=MFN4 l=8.6u w=23.46u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -400 0 0 {name=l91 lab=FIXG4}
 C {devices/lab_pin.sym} 1820 -430 0 1 {name=l92 lab=OUTN}
 C {devices/lab_pin.sym} 1820 -370 0 1 {name=l93 lab=SINKN4}
 C {devices/lab_pin.sym} 1820 -400 0 1 {name=l94 lab=VSSA}
 T {unit fixed sink, 4 units} 1830 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MLP4 l=4u w=6u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=MLP4 l=4u w=3.92u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -250 0 0 {name=l95 lab=LOOPG4}
 C {devices/lab_pin.sym} 1520 -280 0 1 {name=l96 lab=OUTP}
 C {devices/lab_pin.sym} 1520 -220 0 1 {name=l97 lab=SINKP4}
 C {devices/lab_pin.sym} 1520 -250 0 1 {name=l98 lab=VSSA}
 T {unit loop sink, 4 units} 1530 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MLN4 l=4u w=6u ng=2 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MLN4 l=4u w=3.92u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -250 0 0 {name=l99 lab=LOOPG4}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l100 lab=OUTN}
 C {devices/lab_pin.sym} 1820 -220 0 1 {name=l101 lab=SINKN4}
@@ -186,53 +198,57 @@ C {devices/lab_pin.sym} 1820 -250 0 1 {name=l102 lab=VSSA}
 T {unit loop sink, 4 units} 1830 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 2 units, T1 ----} 2100 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -800 0 0 {name=MTP2 l=8u w=44.8u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -800 0 0 {name=MTP2 l=8u w=29.22u ng=6 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -800 0 0 {name=l103 lab=TAILG2}
 C {devices/lab_pin.sym} 2220 -830 0 1 {name=l104 lab=VDDA}
 C {devices/lab_pin.sym} 2220 -800 0 1 {name=l105 lab=VDDA}
 C {devices/lab_pin.sym} 2220 -770 0 1 {name=l106 lab=SP2}
 T {unit tail, 2 units} 2230 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=MTN2 l=8u w=44.8u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -800 0 0 {name=MTN2 l=8u w=29.22u ng=6 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -800 0 0 {name=l107 lab=TAILG2}
 C {devices/lab_pin.sym} 2520 -830 0 1 {name=l108 lab=VDDA}
 C {devices/lab_pin.sym} 2520 -800 0 1 {name=l109 lab=VDDA}
 C {devices/lab_pin.sym} 2520 -770 0 1 {name=l110 lab=SN2}
 T {unit tail, 2 units} 2530 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2350 -700 0 0 {name=R2 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 2350 -700 0 0 {name=R2 w=0.5e-6 l=367.48e-6 model=rppd body=VSSA spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rhigh.sym} 2410 -700 0 0 {name=RH2 w=0.5e-6 l=203.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=2}
+T {unit rhigh, 2 units} 2430 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2410 -730 0 0 {name=lrh2a lab=SP2}
+C {devices/lab_pin.sym} 2410 -670 0 0 {name=lrh2b lab=SN2}
 C {devices/lab_pin.sym} 2350 -730 0 0 {name=l111 lab=SP2}
 C {devices/lab_pin.sym} 2350 -670 0 0 {name=l112 lab=SN2}
 T {unit resistor, 2 units} 2370 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MPP2 l=2.5u w=9u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MPP2 l=2.5u w=7.825u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -600 0 0 {name=l113 lab=INP}
 C {devices/lab_pin.sym} 2220 -630 0 1 {name=l114 lab=SP2}
 C {devices/lab_pin.sym} 2220 -600 0 1 {name=l115 lab=SP2}
 C {devices/lab_pin.sym} 2220 -570 0 1 {name=l116 lab=OUTN}
 T {unit pair half, 2 units} 2230 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MPN2 l=2.5u w=9u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MPN2 l=2.5u w=7.825u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -600 0 0 {name=l117 lab=INN}
 C {devices/lab_pin.sym} 2520 -630 0 1 {name=l118 lab=SN2}
 C {devices/lab_pin.sym} 2520 -600 0 1 {name=l119 lab=SN2}
 C {devices/lab_pin.sym} 2520 -570 0 1 {name=l120 lab=OUTP}
 T {unit pair half, 2 units} 2530 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=8.6u w=36u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=8.6u w=23.46u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l121 lab=FIXG2}
 C {devices/lab_pin.sym} 2220 -430 0 1 {name=l122 lab=OUTP}
 C {devices/lab_pin.sym} 2220 -370 0 1 {name=l123 lab=SINKP2}
 C {devices/lab_pin.sym} 2220 -400 0 1 {name=l124 lab=VSSA}
 T {unit fixed sink, 2 units} 2230 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MFN2 l=8.6u w=36u ng=6 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -400 0 0 {name=MFN2 l=8.6u w=23.46u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -400 0 0 {name=l125 lab=FIXG2}
 C {devices/lab_pin.sym} 2520 -430 0 1 {name=l126 lab=OUTN}
 C {devices/lab_pin.sym} 2520 -370 0 1 {name=l127 lab=SINKN2}
 C {devices/lab_pin.sym} 2520 -400 0 1 {name=l128 lab=VSSA}
 T {unit fixed sink, 2 units} 2530 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MLP2 l=4u w=6u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MLP2 l=4u w=3.92u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -250 0 0 {name=l129 lab=LOOPG2}
 C {devices/lab_pin.sym} 2220 -280 0 1 {name=l130 lab=OUTP}
 C {devices/lab_pin.sym} 2220 -220 0 1 {name=l131 lab=SINKP2}
 C {devices/lab_pin.sym} 2220 -250 0 1 {name=l132 lab=VSSA}
 T {unit loop sink, 2 units} 2230 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=MLN2 l=4u w=6u ng=2 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -250 0 0 {name=MLN2 l=4u w=3.92u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -250 0 0 {name=l133 lab=LOOPG2}
 C {devices/lab_pin.sym} 2520 -280 0 1 {name=l134 lab=OUTN}
 C {devices/lab_pin.sym} 2520 -220 0 1 {name=l135 lab=SINKN2}
@@ -240,53 +256,57 @@ C {devices/lab_pin.sym} 2520 -250 0 1 {name=l136 lab=VSSA}
 T {unit loop sink, 2 units} 2530 -270 0 0 0.2 0.2 {}
 
 T {---- segment of 1 unit, T0 ----} 2800 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MTP1 l=8u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -800 0 0 {name=MTP1 l=8u w=29.22u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -800 0 0 {name=l137 lab=TAILG1}
 C {devices/lab_pin.sym} 2920 -830 0 1 {name=l138 lab=VDDA}
 C {devices/lab_pin.sym} 2920 -800 0 1 {name=l139 lab=VDDA}
 C {devices/lab_pin.sym} 2920 -770 0 1 {name=l140 lab=SP1}
 T {unit tail} 2930 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=MTN1 l=8u w=44.8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -800 0 0 {name=MTN1 l=8u w=29.22u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -800 0 0 {name=l141 lab=TAILG1}
 C {devices/lab_pin.sym} 3220 -830 0 1 {name=l142 lab=VDDA}
 C {devices/lab_pin.sym} 3220 -800 0 1 {name=l143 lab=VDDA}
 C {devices/lab_pin.sym} 3220 -770 0 1 {name=l144 lab=SN1}
 T {unit tail} 3230 -850 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3050 -700 0 0 {name=R1 w=0.5e-6 l=243e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3050 -700 0 0 {name=R1 w=0.5e-6 l=367.48e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 3110 -700 0 0 {name=RH1 w=0.5e-6 l=203.4e-6 model=rhigh body=VSSA spiceprefix=X b=0 m=1}
+T {unit rhigh, 1 unit} 3130 -660 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3110 -730 0 0 {name=lrh1a lab=SP1}
+C {devices/lab_pin.sym} 3110 -670 0 0 {name=lrh1b lab=SN1}
 C {devices/lab_pin.sym} 3050 -730 0 0 {name=l145 lab=SP1}
 C {devices/lab_pin.sym} 3050 -670 0 0 {name=l146 lab=SN1}
 T {unit resistor} 3070 -710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=MPP1 l=2.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=MPP1 l=2.5u w=7.825u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -600 0 0 {name=l147 lab=INP}
 C {devices/lab_pin.sym} 2920 -630 0 1 {name=l148 lab=SP1}
 C {devices/lab_pin.sym} 2920 -600 0 1 {name=l149 lab=SP1}
 C {devices/lab_pin.sym} 2920 -570 0 1 {name=l150 lab=OUTN}
 T {unit pair half} 2930 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MPN1 l=2.5u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MPN1 l=2.5u w=7.825u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -600 0 0 {name=l151 lab=INN}
 C {devices/lab_pin.sym} 3220 -630 0 1 {name=l152 lab=SN1}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l153 lab=SN1}
 C {devices/lab_pin.sym} 3220 -570 0 1 {name=l154 lab=OUTP}
 T {unit pair half} 3230 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=8.6u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=8.6u w=23.46u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l155 lab=FIXG1}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l156 lab=OUTP}
 C {devices/lab_pin.sym} 2920 -370 0 1 {name=l157 lab=SINKP1}
 C {devices/lab_pin.sym} 2920 -400 0 1 {name=l158 lab=VSSA}
 T {unit fixed sink} 2930 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MFN1 l=8.6u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=MFN1 l=8.6u w=23.46u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l159 lab=FIXG1}
 C {devices/lab_pin.sym} 3220 -430 0 1 {name=l160 lab=OUTN}
 C {devices/lab_pin.sym} 3220 -370 0 1 {name=l161 lab=SINKN1}
 C {devices/lab_pin.sym} 3220 -400 0 1 {name=l162 lab=VSSA}
 T {unit fixed sink} 3230 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=MLP1 l=4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -250 0 0 {name=MLP1 l=4u w=3.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -250 0 0 {name=l163 lab=LOOPG1}
 C {devices/lab_pin.sym} 2920 -280 0 1 {name=l164 lab=OUTP}
 C {devices/lab_pin.sym} 2920 -220 0 1 {name=l165 lab=SINKP1}
 C {devices/lab_pin.sym} 2920 -250 0 1 {name=l166 lab=VSSA}
 T {unit loop sink} 2930 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MLN1 l=4u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -250 0 0 {name=MLN1 l=4u w=3.92u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -250 0 0 {name=l167 lab=LOOPG1}
 C {devices/lab_pin.sym} 3220 -280 0 1 {name=l168 lab=OUTN}
 C {devices/lab_pin.sym} 3220 -220 0 1 {name=l169 lab=SINKN1}

@@ -29,67 +29,67 @@
 
 * segment sources: always-on segment, then trim segments on or off
 * xg1
-.nodeset v(xf.xb.xg1.sp14)=0.65
+.nodeset v(xf.xb.xg1.sp16)=0.65
 .nodeset v(xf.xb.xg1.sp8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sp4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sp2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sp1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
-.nodeset v(xf.xb.xg1.sn14)=0.65
+.nodeset v(xf.xb.xg1.sn16)=0.65
 .nodeset v(xf.xb.xg1.sn8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sn4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sn2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1.sn1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
 * xg1b
-.nodeset v(xf.xb.xg1b.sp14)=0.65
+.nodeset v(xf.xb.xg1b.sp16)=0.65
 .nodeset v(xf.xb.xg1b.sp8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1b.sp4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1b.sp2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1b.sp1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
-.nodeset v(xf.xb.xg1b.sn14)=0.65
+.nodeset v(xf.xb.xg1b.sn16)=0.65
 .nodeset v(xf.xb.xg1b.sn8)={nodeset_bit8 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1b.sn4)={nodeset_bit4 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1b.sn2)={nodeset_bit2 > 0.5 ? 0.65 : 0.35}
 .nodeset v(xf.xb.xg1b.sn1)={nodeset_bit1 > 0.5 ? 0.65 : 0.35}
 * xg2
-.nodeset v(xf.xb.xg2.sp14)=0.81
+.nodeset v(xf.xb.xg2.sp16)=0.81
 .nodeset v(xf.xb.xg2.sp8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2.sp4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2.sp2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2.sp1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
-.nodeset v(xf.xb.xg2.sn14)=0.81
+.nodeset v(xf.xb.xg2.sn16)=0.81
 .nodeset v(xf.xb.xg2.sn8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2.sn4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2.sn2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2.sn1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
 * xg2b
-.nodeset v(xf.xb.xg2b.sp14)=0.81
+.nodeset v(xf.xb.xg2b.sp16)=0.81
 .nodeset v(xf.xb.xg2b.sp8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2b.sp4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2b.sp2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2b.sp1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
-.nodeset v(xf.xb.xg2b.sn14)=0.81
+.nodeset v(xf.xb.xg2b.sn16)=0.81
 .nodeset v(xf.xb.xg2b.sn8)={nodeset_bit8 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2b.sn4)={nodeset_bit4 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2b.sn2)={nodeset_bit2 > 0.5 ? 0.81 : 0.36}
 .nodeset v(xf.xb.xg2b.sn1)={nodeset_bit1 > 0.5 ? 0.81 : 0.36}
 * xg3
-.nodeset v(xf.xb.xg3.sp14)=0.84
+.nodeset v(xf.xb.xg3.sp16)=0.84
 .nodeset v(xf.xb.xg3.sp8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg3.sp4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg3.sp2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg3.sp1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}
-.nodeset v(xf.xb.xg3.sn14)=0.84
+.nodeset v(xf.xb.xg3.sn16)=0.84
 .nodeset v(xf.xb.xg3.sn8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg3.sn4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg3.sn2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg3.sn1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}
 * xg4
-.nodeset v(xf.xb.xg4.sp14)=0.84
+.nodeset v(xf.xb.xg4.sp16)=0.84
 .nodeset v(xf.xb.xg4.sp8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg4.sp4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg4.sp2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg4.sp1)={nodeset_bit1 > 0.5 ? 0.84 : 0.41}
-.nodeset v(xf.xb.xg4.sn14)=0.84
+.nodeset v(xf.xb.xg4.sn16)=0.84
 .nodeset v(xf.xb.xg4.sn8)={nodeset_bit8 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg4.sn4)={nodeset_bit4 > 0.5 ? 0.84 : 0.41}
 .nodeset v(xf.xb.xg4.sn2)={nodeset_bit2 > 0.5 ? 0.84 : 0.41}

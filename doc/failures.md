@@ -137,3 +137,24 @@ schematic with the extracted cell array.
 | The trim ratio error stayed at +2.0 to +2.2% at ff, 125 C, 1.08 V with high passives (project limit 1%), +0.82% at ss_hot | A small step (codes 15 to 17) fits within 0.3% of the `.ac` cutoff there, the code 9 to 22 step reads 2.4% low, and the DAC nodes are flat within 0.07% through it: at 125 C the fixed x sinks need about 0.16 V, so node x, about 0.2 V there, has little room to swing before its low side's sinks leave saturation and slow the step | Not mended (third attempt). Node x 20 mV higher brings the crossing to 0.87 to 0.93% and ss_hot to 0.69%, but the Gm1 pair then needs a larger VSG at ff, 125 C, 1.32 V: with the pair at W/L 2.4 (7.2/3 um) its tails went 8.7 mV into triode at ss, 125 C, 1.08 V, code 30, and at W/L 1.8 by 40.7 mV, so neither was kept; the row stands in `signoff/pending` |
 | The same trim ratio, a fourth try: every fixed sink at half its current density (10 mV less saturation voltage), node x 10 mV higher and the Gm1 pair at 8/2.7 um | Meant to give node x the same room at 125 C with less of the Gm1 pair's margin | At the crossing the x sinks went 13.4 mV and the loop sinks 21.5 mV into triode, and the capture asked for code 17; not kept |
 | The same trim ratio, a fifth try: the capture's code step | The ratio error grows with the square of the step: with the trim bench's capture from code 9 to 22 (125 mV differential at the output), 11 to 20, 12 to 19, 13 to 18 and 15 to 17 at ff, 125 C, 1.08 V with high passives (`signoff sim` of the trim bench, no mismatch) it read +1.99, +1.00, +0.58, +0.23 and -0.17%, the last being the `.ac` ratio error alone. The capture measured the filter's large-signal step, while the cutoff that the oscillator sees and that the trim rows judge is the small-signal one | The capture steps from code 13 to 18 (48 mV differential, WORD 0x6800 to 0x9800 for the tester): +0.20 to +0.35% over four mismatch samples at the crossing and +0.30% at ss_hot without mismatch (from +0.82%). Mended. In the CI run of commit 73d0819 the crossing read +0.20 to +0.35% and the sign-off corners -0.33 to +0.36% over their 16 runs; the whole-macro step at tt then trims to code 5 and settles in 1.157 us (1.095 us at code 6 before) |
+
+## 8 One production trim, tester captures and DEM
+
+A part is trimmed once, at 27 C and 1.2 V, and its cutoff at that code must
+stay within 1% of its 27 C value from -40 to 125 C and from 1.08 to 1.32 V.
+The runs below are `.ac` runs of the block (schematic filter, bias and core,
+the DAC nodes fed by their rppd loads at mid code) at trim code 7, 1.2 V,
+made by hand while the compensation was chosen; the temperature was set by
+`option temp` without `reset` (the last row gives the reason), and the
+process corners carried the passives of the sign-off corners (ss with wcs, ff
+with bcs).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The cutoff at a fixed code fell by 8.5% from -40 to 125 C at tt (+3.61% at -40 C, -4.87% at 125 C; ss -4.62% and ff -5.88% at 125 C) | The 2/gm share of every Gm and rppd's +170 ppm/K lower Gm2 to Gm4 by 2 to 3% at 125 C, and the node conductance Gx, which the fixed sinks' output conductance sets, rises by about 10%; the closed form on the model bench's parameters at 125 C gives Gm2 -1.85%, Gm4 -2.50%, Gm3 +1.48% (less damping), Gx -2.55%, Go +0.32% and C -0.19% of the cutoff at tt | rhigh (-2300 ppm/K) in the degeneration resistor, which carries no DC current (next rows) |
+| With an rhigh share in series with the degeneration rppd (40% of R in Gm3 and Gm4, 23% in Gm2), the cutoff at 125 C read +1.04% at ss and -1.04% at ff with tt at +0.34% (first attempt) | rhigh's sheet spread (1020 to 1700 Ohm/sq) is wider than rppd's (234 to 286), so its share of a series R falls at the low resistor corner, where the drift is also the largest | rhigh in parallel with the rppd (next row) |
+| Gm3 kept without rhigh, with the series shares of Gm2 and Gm4 unchanged, overcompensated to +2.0% at tt and +3.0% at ss at 125 C and left 2.7% between ss and ff (second attempt) | Gm3's rise with temperature had been cancelling part of the compensation, and the spread between the corners grows with the compensation that the series shares carry | Not kept |
+| - (third attempt, kept) | In parallel, rhigh's share of the conductance rises at the low resistor corner, where the drift is worst | rhigh across the rppd of Gm2, Gm3 and Gm4 (24% and 42% of the conductance), Gm1 18% in series for the DC gain: -0.18 to +0.62% at -40 and 125 C over tt, ss and ff, after the power change below |
+| The analog supply power read 2.074 mW in DEM mode at tt (limit 2.0), against 1.884 mW with the thermometer code (`signoff sim` of the power bench at tt) | About 30 cells switch a clock in DEM mode instead of about one, which adds about 0.19 mW in the latches and drivers | The Gm1 and Gm2 tails at 6 fingers in place of 8 (25% less current; the trim ratio and HD3 leave room), their fixed and loop sinks scaled with them |
+| With those sinks at 3.9 um fingers, the fixed sinks of Gm1 and Gm2 carried 0.63 of the tail, not 0.70, and node x sat 22 mV higher | The narrow NMOS fingers carry less current than their width gives against the 6 um fingers of the sink reference | Fixed sinks as 4 fingers of 5.9 um (0.72 of the tail) and loop sinks as one finger: node x back at its level |
+| The cutoff at a fixed code did not move with temperature in a deck that set `option temp` and then `reset` | `reset` puts the temperature of the netlist's `.temp` line back | The one-trim bench sets the option without `reset` and builds each supply point with `alterparam` and `reset` first; a run made at -40 C from the start gave the same cutoff (1.06421 MHz at tt) |
