@@ -176,7 +176,7 @@ The one production trim of `signoff/one_trim.toml` (section 8.2), from the same 
 ## 5 Curves
 
 The curves were drawn by `scripts/plot_datasheet.py` (`make
-datasheet-plots`) from the run folders of the CI run of commit 73d0819, except the layout, which
+datasheet-plots`) from the run folders of the CI run of commit XX_COMMIT, except the layout, which
 `scripts/plot_layout.py` drew from the GDS of `make layout`.
 
 ![Whole-macro step at the corners](step_corners.png)
@@ -205,6 +205,13 @@ own noise is that of their static state.
 The cutoff at trim codes 0, 7 and 15 against its value at code 7, at the four
 corners, from the same `.ac` runs, beside the designed law (16 + code) / 23
 on which the trim procedure predicts.
+
+![Cutoff after one trim](one_trim.png)
+
+The cutoff at the code of one trim at 27 C and 1.2 V, against its value
+there, from -40 to 125 C at 1.08, 1.2 and 1.32 V, at tt, ss and ff with four
+mismatch samples each (the `one_trim` bench of `signoff/one_trim.toml`). The
+grey band is the 1% budget of the drift after the trim.
 
 ![Drawn unit-cell array](dt_array.png)
 
