@@ -131,7 +131,7 @@ def plot_step(runs, out):
 
 def plot_response(runs, out):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
-    styles = {0: ":", 6: "-", 15: "--"}
+    styles = {0: ":", NOMINAL_CODE: "-", 15: "--"}
     for code in CODES:
         for corner, path in files_by_corner(runs, "noise", f"response_code{code}.txt").items():
             if corner != "tt":

@@ -154,7 +154,11 @@ with bcs).
 | The cutoff at a fixed code fell by 8.5% from -40 to 125 C at tt (+3.61% at -40 C, -4.87% at 125 C; ss -4.62% and ff -5.88% at 125 C) | The 2/gm share of every Gm and rppd's +170 ppm/K lower Gm2 to Gm4 by 2 to 3% at 125 C, and the node conductance Gx, which the fixed sinks' output conductance sets, rises by about 10%; the closed form on the model bench's parameters at 125 C gives Gm2 -1.85%, Gm4 -2.50%, Gm3 +1.48% (less damping), Gx -2.55%, Go +0.32% and C -0.19% of the cutoff at tt | rhigh (-2300 ppm/K) in the degeneration resistor, which carries no DC current (next rows) |
 | With an rhigh share in series with the degeneration rppd (40% of R in Gm3 and Gm4, 23% in Gm2), the cutoff at 125 C read +1.04% at ss and -1.04% at ff with tt at +0.34% (first attempt) | rhigh's sheet spread (1020 to 1700 Ohm/sq) is wider than rppd's (234 to 286), so its share of a series R falls at the low resistor corner, where the drift is also the largest | rhigh in parallel with the rppd (next row) |
 | Gm3 kept without rhigh, with the series shares of Gm2 and Gm4 unchanged, overcompensated to +2.0% at tt and +3.0% at ss at 125 C and left 2.7% between ss and ff (second attempt) | Gm3's rise with temperature had been cancelling part of the compensation, and the spread between the corners grows with the compensation that the series shares carry | Not kept |
-| - (third attempt, kept) | In parallel, rhigh's share of the conductance rises at the low resistor corner, where the drift is worst | rhigh across the rppd of Gm2, Gm3 and Gm4 (24% and 42% of the conductance), Gm1 18% in series for the DC gain: -0.18 to +0.62% at -40 and 125 C over tt, ss and ff, after the power change below |
+| - (third attempt, kept) | In parallel, rhigh's share of the conductance rises at the low resistor corner, where the drift is worst | rhigh across the rppd of Gm2, Gm3 and Gm4 (24% and 42% of the conductance), Gm1 18% in series for the DC gain. Mended: in the CI run of commit 2d50c5f (`one_trim`, four samples at each of tt, ss and ff) the cutoff after one trim moved by -0.10 to +0.72% at -40 and 125 C and by -0.74 to +0.69% at 1.08 and 1.32 V |
 | The analog supply power read 2.074 mW in DEM mode at tt (limit 2.0), against 1.884 mW with the thermometer code (`signoff sim` of the power bench at tt) | About 30 cells switch a clock in DEM mode instead of about one, which adds about 0.19 mW in the latches and drivers | The Gm1 and Gm2 tails at 6 fingers in place of 8 (25% less current; the trim ratio and HD3 leave room), their fixed and loop sinks scaled with them |
 | With those sinks at 3.9 um fingers, the fixed sinks of Gm1 and Gm2 carried 0.63 of the tail, not 0.70, and node x sat 22 mV higher | The narrow NMOS fingers carry less current than their width gives against the 6 um fingers of the sink reference | Fixed sinks as 4 fingers of 5.9 um (0.72 of the tail) and loop sinks as one finger: node x back at its level |
 | The cutoff at a fixed code did not move with temperature in a deck that set `option temp` and then `reset` | `reset` puts the temperature of the netlist's `.temp` line back | The one-trim bench sets the option without `reset` and builds each supply point with `alterparam` and `reset` first; a run made at -40 C from the start gave the same cutoff (1.06421 MHz at tt) |
+| With the Gm1 and Gm2 tails at 25% less current, the Gm1 pair went 7.6 mV into triode at ff, 125 C, 1.32 V (`signoff sim` of the headroom bench at ff_cold) | The pair's source fell with its smaller VSG, while its saturation voltage, near moderate inversion, fell less | Gm1 pairs 3.3 um long in place of 2.5 um at the same width: 11.2 mV in CI, and more gate area for flicker; the degeneration was shortened to 338 kOhm a unit to keep Gm1 |
+| The Gm2 pairs narrowed to 5.9 um for the same reason doubled the cutoff's supply term, to -0.8% at 1.08 V at tt | The narrower pair lifted its source and took its tails toward triode at 1.08 V | Gm2 pairs back at 7.8 um, where its own headroom was never short: -0.71% at 1.08 V by hand, -0.72 to -0.74% in CI at every corner, where the constant-gm core's current, about 11% apart between 1.08 and 1.32 V, sets the rest |
+| The Gm4 pair kept 2.0 mV of margin at the crossing of ff, 125 C, 1.08 V with high passives, code 30 (10.6 mV before) | The loop sinks of Gm3 and Gm4, scaled to 2.6 um fingers with the unit, need more gate drive, and the output loop's level rose 8 mV there | Loop sinks at 8.4 um a unit (7.83 um when scaled): 7.7 mV at the crossing; at 9 um the margin was 12.8 mV but the output loop's phase margin at ff_cold fell to 57.0 degrees, and 8.4 um gives 58.2 |
+| The whole-macro step stopped at its start with "KLU mode cannot create a new element" and "out of memory" | The bench gives every node of the filter its block level by `.ic`, and KLU takes no `.ic` on the node between Gm1's series rppd and rhigh | That node, which holds no charge, now starts from its neighbours: the bench leaves out every node that touches only resistors, and a test holds that |
