@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 310 -730 0 0 {name=lrh16a lab=RM16}
 C {devices/lab_pin.sym} 310 -670 0 0 {name=lrh16b lab=SN16}
 C {devices/lab_pin.sym} 250 -730 0 0 {name=l9 lab=SP16}
 C {devices/lab_pin.sym} 250 -670 0 0 {name=l10 lab=RM16}
-T {rppd, 338k per unit with RH16 in series: gm R about 13, two cells halve the swing per tail} 270 -710 0 0 0.2 0.2 {}
+T {rppd, 338k per unit with RH16 in series: gm R about 10, two cells halve the swing per tail} 270 -710 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -600 0 0 {name=MPP16 l=3.33u w=7.825u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l11 lab=INP}
 C {devices/lab_pin.sym} 120 -630 0 1 {name=l12 lab=SP16}
