@@ -226,7 +226,7 @@ from captures of OUTP and OUTN at 100 MS/s to 1 GS/s, 12 bits over +-0.5 V,
 up to 1.5 mV rms of noise a channel, at least 2 us after the step of the
 datasheet's procedure (section 8); the procedure averages the captures of one
 part and names how many more it needs while its estimated error exceeds
-0.25%: about 150 at 100 MS/s and 1.5 mV, about 16 at 1 GS/s. The DEM pin
+0.25%: about 150 at 100 MS/s and 1.5 mV, about 16 at 1 GS/s (seeded synthetic captures, a run outside CI named in the datasheet, section 8.1). The DEM pin
 selects the thermometer code (low) or data-weighted averaging of the cells
 (high); every row above holds with the thermometer code, and the power and SFDR
 rows and a whole-macro step at tt (bench `macro_dem`) hold in DEM mode too.

@@ -162,3 +162,6 @@ with bcs).
 | The Gm2 pairs narrowed to 5.9 um for the same reason doubled the cutoff's supply term, to -0.8% at 1.08 V at tt | The narrower pair lifted its source and took its tails toward triode at 1.08 V | Gm2 pairs back at 7.8 um, where its own headroom was never short: -0.71% at 1.08 V by hand, -0.72 to -0.74% in CI at every corner, where the constant-gm core's current, about 11% apart between 1.08 and 1.32 V, sets the rest |
 | The Gm4 pair kept 2.0 mV of margin at the crossing of ff, 125 C, 1.08 V with high passives, code 30 (10.6 mV before) | The loop sinks of Gm3 and Gm4, scaled to 2.6 um fingers with the unit, need more gate drive, and the output loop's level rose 8 mV there | Loop sinks at 8.4 um a unit (7.83 um when scaled): 7.7 mV at the crossing; at 9 um the margin was 12.8 mV but the output loop's phase margin at ff_cold fell to 57.0 degrees, and 8.4 um gives 58.2 |
 | The whole-macro step stopped at its start with "KLU mode cannot create a new element" and "out of memory" | The bench gives every node of the filter its block level by `.ic`, and KLU takes no `.ic` on the node between Gm1's series rppd and rhigh | That node, which holds no charge, now starts from its neighbours: the bench leaves out every node that touches only resistors, and a test holds that |
+| The CI run of commit 5cdbb7d judged the one-trim rows at tt alone | A row with `samples` runs its mismatch samples at the typical corner unless it names its corners | The three one-trim rows name tt, ss and ff: twelve runs in the CI run of commit 2d50c5f |
+| The same CI run failed the planted fault on the Gm3 and Gm4 segment | Its patch was made before the loop sinks of `dt_gm.sch` were resized, and no longer applied | The patch was made again from the cell as drawn; the fault was caught at ss_hot (model_own_cutoff 0.875 MHz) by `signoff run --only faults` and in CI |
+| `make datasheet-plots` stopped on the response plot | Its line styles were keyed on the old nominal code 6 | Keyed on the script's nominal code, 7 |
