@@ -4,9 +4,10 @@
 * Models and parameters
 * ============================================================================
 * The constant-gm core is compared with its own operating point, found with the
-* core held conducting by .nodeset. The cell current is compared with IREF
-* times the mirror ratio (31 cells of one IREF each). Every source ramps with
-* VDDA from zero.
+* core held conducting by .nodeset, and the cell current with IREF times the
+* mirror ratio (31 cells of one IREF each). The transient starts without uic,
+* so its first point is the operating point with every source at zero and the
+* nodesets give no initial voltage.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -61,15 +62,19 @@ set num_threads=1
 * ---- design currents ----------------------------------------------------
 op
 let core_design = i(vscore)
+let sink_design = @n.xcore.xmn3.nsg13_lv_nmos[ids]
 
 * ---- ramp from zero -----------------------------------------------------
 * The start-up of dt_gmcore is the sense pair MS2/MS1, which draws a small
 * constant current by design, and the injector MS3, which must have let go
 * 10 us after the ramp. The injector current is judged against the core's.
-save i(vscore) i(vsdac) v(outp) v(outn) v(vcmo)
-save @n.xcore.xms3.nsg13_lv_nmos[ids] @n.xcore.xms1.nsg13_lv_nmos[ids]
-tran 20n 20u uic
+save i(vscore) i(vsdac) v(outp) v(outn) v(vcmo) v(gm_vbp) v(gm_vbn) v(vbp) v(vbc)
+save v(iref) v(vcmx) v(dacp) v(dacn) v(xf.xb.xp) v(xf.xb.xn) v(xcore.nc) v(xcore.start)
+save @n.xcore.xms3.nsg13_lv_nmos[ids] @n.xcore.xmn3.nsg13_lv_nmos[ids]
+save @n.xcore.xms1.nsg13_lv_nmos[ids]
+tran 20n 20u
 let core_end = -1
+let sink_end = -1
 let dac_end = -1
 let cm_end = -1
 let cmn_end = -1
@@ -77,16 +82,30 @@ let cmref = -1
 let inject_end = -1
 let sense_end = -1
 meas tran core_end find i(vscore) at=20u > /dev/null
+meas tran sink_end find @n.xcore.xmn3.nsg13_lv_nmos[ids] at=20u > /dev/null
 meas tran dac_end find i(vsdac) at=20u > /dev/null
 meas tran cm_end find v(outp) at=20u > /dev/null
 meas tran cmn_end find v(outn) at=20u > /dev/null
 meas tran cmref find v(vcmo) at=20u > /dev/null
 meas tran inject_end find @n.xcore.xms3.nsg13_lv_nmos[ids] at=20u > /dev/null
 meas tran sense_end find @n.xcore.xms1.nsg13_lv_nmos[ids] at=20u > /dev/null
+
+* start level, the highest of the saved nodes at the first point
+let start_level = abs(v(gm_vbp)[0])
+foreach node gm_vbn vbp vbc iref vcmx vcmo outp outn dacp dacn xf.xb.xp xf.xb.xn xcore.nc xcore.start
+  let level = abs(v($node)[0])
+  if level > start_level
+    let start_level = level
+  end
+end
+let start_level_mv = 1000*start_level
+
 let core_design = op1.core_design
+let sink_design = op1.sink_design
 let dac_design = 31*10u
-if (core_design > 0) & (core_end > 0) & (dac_end > 0) & (cmref > 0)
+if (core_design > 0) & (sink_design > 0) & (core_end > 0) & (sink_end > 0) & (dac_end > 0) & (cmref > 0)
   let core_ratio = core_end/core_design
+  let sink_ratio = sink_end/sink_design
   let dac_ratio = dac_end/dac_design
   let cm_error = 1000*((cm_end + cmn_end)/2 - cmref)
   let leak = 100*abs(inject_end)/core_end
@@ -94,8 +113,10 @@ if (core_design > 0) & (core_end > 0) & (dac_end > 0) & (cmref > 0)
   echo "start-up sense branch at $&sense_pct % of the core current"
   echo "bias_ratio = $&dac_ratio"
   echo "bias_ratio = $&core_ratio"
+  echo "bias_ratio = $&sink_ratio"
   echo "cm_error_mv = $&cm_error"
   echo "startup_leak_pct = $&leak"
+  echo "start_level_mv = $&start_level_mv"
 end
 .endc
 .end
