@@ -65,13 +65,14 @@ let core_design = i(vscore)
 let sink_design = @n.xcore.xmn3.nsg13_lv_nmos[ids]
 
 * ---- ramp from zero -----------------------------------------------------
-* The start-up of dt_gmcore is the sense pair MS2/MS1, which draws a small
-* constant current by design, and the injector MS3, which must have let go
-* 10 us after the ramp. The injector current is judged against the core's.
+* The start-up of dt_gmcore holds its injector MS3 on until the sense pair
+* MS2/MS6 sees the core near its ratio; both sense branches draw a small
+* constant current by design, and the injector must have let go 10 us after
+* the ramp. The injector current is judged against the core's.
 save i(vscore) i(vsdac) v(outp) v(outn) v(vcmo) v(gm_vbp) v(gm_vbn) v(vbp) v(vbc)
-save v(iref) v(vcmx) v(dacp) v(dacn) v(xf.xb.xp) v(xf.xb.xn) v(xcore.nc) v(xcore.start)
+save v(iref) v(vcmx) v(dacp) v(dacn) v(xf.xb.xp) v(xf.xb.xn) v(xcore.nc) v(xcore.sense)
 save @n.xcore.xms3.nsg13_lv_nmos[ids] @n.xcore.xmn3.nsg13_lv_nmos[ids]
-save @n.xcore.xms1.nsg13_lv_nmos[ids]
+save @n.xcore.xms2.nsg13_lv_pmos[ids] @n.xcore.xms6.nsg13_lv_pmos[ids]
 tran 20n 20u
 let core_end = -1
 let sink_end = -1
@@ -80,7 +81,8 @@ let cm_end = -1
 let cmn_end = -1
 let cmref = -1
 let inject_end = -1
-let sense_end = -1
+let sense_a = 1
+let sense_b = 1
 meas tran core_end find i(vscore) at=20u > /dev/null
 meas tran sink_end find @n.xcore.xmn3.nsg13_lv_nmos[ids] at=20u > /dev/null
 meas tran dac_end find i(vsdac) at=20u > /dev/null
@@ -88,11 +90,12 @@ meas tran cm_end find v(outp) at=20u > /dev/null
 meas tran cmn_end find v(outn) at=20u > /dev/null
 meas tran cmref find v(vcmo) at=20u > /dev/null
 meas tran inject_end find @n.xcore.xms3.nsg13_lv_nmos[ids] at=20u > /dev/null
-meas tran sense_end find @n.xcore.xms1.nsg13_lv_nmos[ids] at=20u > /dev/null
+meas tran sense_a find @n.xcore.xms2.nsg13_lv_pmos[ids] at=20u > /dev/null
+meas tran sense_b find @n.xcore.xms6.nsg13_lv_pmos[ids] at=20u > /dev/null
 
 * start level, the highest of the saved nodes at the first point
 let start_level = abs(v(gm_vbp)[0])
-foreach node gm_vbn vbp vbc iref vcmx vcmo outp outn dacp dacn xf.xb.xp xf.xb.xn xcore.nc xcore.start
+foreach node gm_vbn vbp vbc iref vcmx vcmo outp outn dacp dacn xf.xb.xp xf.xb.xn xcore.nc xcore.sense
   let level = abs(v($node)[0])
   if level > start_level
     let start_level = level
@@ -109,8 +112,8 @@ if (core_design > 0) & (sink_design > 0) & (core_end > 0) & (sink_end > 0) & (da
   let dac_ratio = dac_end/dac_design
   let cm_error = 1000*((cm_end + cmn_end)/2 - cmref)
   let leak = 100*abs(inject_end)/core_end
-  let sense_pct = 100*abs(sense_end)/core_end
-  echo "start-up sense branch at $&sense_pct % of the core current"
+  let sense_pct = 100*(abs(sense_a) + abs(sense_b))/core_end
+  echo "start-up sense branches at $&sense_pct % of the core current"
   echo "bias_ratio = $&dac_ratio"
   echo "bias_ratio = $&core_ratio"
   echo "bias_ratio = $&sink_ratio"
