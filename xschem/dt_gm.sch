@@ -8,7 +8,7 @@ T {------------------------------------------------------------------
 dt_gm.sch    segmented transconductor, Gm3 and Gm4
 ------------------------------------------------------------------} -400 -1100 0 0 0.4 0.4 {}
 T {Segments: 16 fixed units, then 8, 4, 2, 1 units on T3..T0.
-Each segment switches its tails, fixed sinks and loop sinks together.} -400 -980 0 0 0.3 0.3 {}
+Each segment switches its tails, fixed sinks, loop sinks and pair drains together.} -400 -980 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -300 -800 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -300 -760 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -200 -800 0 0 {name=p3 lab=OUTP}
@@ -106,13 +106,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=MPP8 l=2u w=8.695u ng=1 m=8 mo
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l45 lab=INP}
 C {devices/lab_pin.sym} 820 -630 0 1 {name=l46 lab=SP8}
 C {devices/lab_pin.sym} 820 -600 0 1 {name=l47 lab=SP8}
-C {devices/lab_pin.sym} 820 -570 0 1 {name=l48 lab=OUTN}
+C {devices/lab_pin.sym} 820 -570 0 1 {name=l48 lab=PDP8}
 T {unit pair half, 8 units} 830 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=MPN8 l=2u w=8.695u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -600 0 0 {name=l49 lab=INN}
 C {devices/lab_pin.sym} 1120 -630 0 1 {name=l50 lab=SN8}
 C {devices/lab_pin.sym} 1120 -600 0 1 {name=l51 lab=SN8}
-C {devices/lab_pin.sym} 1120 -570 0 1 {name=l52 lab=OUTP}
+C {devices/lab_pin.sym} 1120 -570 0 1 {name=l52 lab=PDN8}
 T {unit pair half, 8 units} 1130 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=MFP8 l=8.9u w=15.645u ng=3 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l53 lab=FIXG8}
@@ -164,13 +164,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=MPP4 l=2u w=8.695u ng=1 m=4 m
 C {devices/lab_pin.sym} 1480 -600 0 0 {name=l79 lab=INP}
 C {devices/lab_pin.sym} 1520 -630 0 1 {name=l80 lab=SP4}
 C {devices/lab_pin.sym} 1520 -600 0 1 {name=l81 lab=SP4}
-C {devices/lab_pin.sym} 1520 -570 0 1 {name=l82 lab=OUTN}
+C {devices/lab_pin.sym} 1520 -570 0 1 {name=l82 lab=PDP4}
 T {unit pair half, 4 units} 1530 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -600 0 0 {name=MPN4 l=2u w=8.695u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -600 0 0 {name=l83 lab=INN}
 C {devices/lab_pin.sym} 1820 -630 0 1 {name=l84 lab=SN4}
 C {devices/lab_pin.sym} 1820 -600 0 1 {name=l85 lab=SN4}
-C {devices/lab_pin.sym} 1820 -570 0 1 {name=l86 lab=OUTP}
+C {devices/lab_pin.sym} 1820 -570 0 1 {name=l86 lab=PDN4}
 T {unit pair half, 4 units} 1830 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=MFP4 l=8.9u w=15.645u ng=3 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -400 0 0 {name=l87 lab=FIXG4}
@@ -222,13 +222,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -600 0 0 {name=MPP2 l=2u w=8.695u ng=1 m=2 m
 C {devices/lab_pin.sym} 2180 -600 0 0 {name=l113 lab=INP}
 C {devices/lab_pin.sym} 2220 -630 0 1 {name=l114 lab=SP2}
 C {devices/lab_pin.sym} 2220 -600 0 1 {name=l115 lab=SP2}
-C {devices/lab_pin.sym} 2220 -570 0 1 {name=l116 lab=OUTN}
+C {devices/lab_pin.sym} 2220 -570 0 1 {name=l116 lab=PDP2}
 T {unit pair half, 2 units} 2230 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -600 0 0 {name=MPN2 l=2u w=8.695u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2480 -600 0 0 {name=l117 lab=INN}
 C {devices/lab_pin.sym} 2520 -630 0 1 {name=l118 lab=SN2}
 C {devices/lab_pin.sym} 2520 -600 0 1 {name=l119 lab=SN2}
-C {devices/lab_pin.sym} 2520 -570 0 1 {name=l120 lab=OUTP}
+C {devices/lab_pin.sym} 2520 -570 0 1 {name=l120 lab=PDN2}
 T {unit pair half, 2 units} 2530 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -400 0 0 {name=MFP2 l=8.9u w=15.645u ng=3 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -400 0 0 {name=l121 lab=FIXG2}
@@ -280,13 +280,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -600 0 0 {name=MPP1 l=2u w=8.695u ng=1 m=1 m
 C {devices/lab_pin.sym} 2880 -600 0 0 {name=l147 lab=INP}
 C {devices/lab_pin.sym} 2920 -630 0 1 {name=l148 lab=SP1}
 C {devices/lab_pin.sym} 2920 -600 0 1 {name=l149 lab=SP1}
-C {devices/lab_pin.sym} 2920 -570 0 1 {name=l150 lab=OUTN}
+C {devices/lab_pin.sym} 2920 -570 0 1 {name=l150 lab=PDP1}
 T {unit pair half} 2930 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -600 0 0 {name=MPN1 l=2u w=8.695u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -600 0 0 {name=l151 lab=INN}
 C {devices/lab_pin.sym} 3220 -630 0 1 {name=l152 lab=SN1}
 C {devices/lab_pin.sym} 3220 -600 0 1 {name=l153 lab=SN1}
-C {devices/lab_pin.sym} 3220 -570 0 1 {name=l154 lab=OUTP}
+C {devices/lab_pin.sym} 3220 -570 0 1 {name=l154 lab=PDN1}
 T {unit pair half} 3230 -620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MFP1 l=8.9u w=15.645u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l155 lab=FIXG1}
@@ -585,3 +585,101 @@ C {devices/lab_pin.sym} 3220 720 0 1 {name=l344 lab=SINKN1}
 C {devices/lab_pin.sym} 3220 780 0 1 {name=l345 lab=VSSA}
 C {devices/lab_pin.sym} 3220 750 0 1 {name=l346 lab=VSSA}
 T {as MSWP8} 3230 700 0 0 0.2 0.2 {}
+
+T {---- pair drain switches and source pull-downs ----} 700 900 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MDP8 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=lsw1 lab=T3}
+C {devices/lab_pin.sym} 820 970 0 1 {name=lsw2 lab=OUTN}
+C {devices/lab_pin.sym} 820 1030 0 1 {name=lsw3 lab=PDP8}
+C {devices/lab_pin.sym} 820 1000 0 1 {name=lsw4 lab=VSSA}
+T {cuts an off segment from the node, whose floating pair would steer the tail leakage into it at ff, 125 C. 4u a unit: about 1 mV of the pair margin} 830 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1150 0 0 {name=MKP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1150 0 0 {name=lsw5 lab=TB3}
+C {devices/lab_pin.sym} 820 1120 0 1 {name=lsw6 lab=SP8}
+C {devices/lab_pin.sym} 820 1180 0 1 {name=lsw7 lab=VSSA}
+C {devices/lab_pin.sym} 820 1150 0 1 {name=lsw8 lab=VSSA}
+T {holds an off segment at VSSA, below its gates: no current, and no inverted channel whose gate load on x and the output would follow the code} 830 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1000 0 0 {name=MDN8 l=0.13u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=lsw9 lab=T3}
+C {devices/lab_pin.sym} 1120 970 0 1 {name=lsw10 lab=OUTP}
+C {devices/lab_pin.sym} 1120 1030 0 1 {name=lsw11 lab=PDN8}
+C {devices/lab_pin.sym} 1120 1000 0 1 {name=lsw12 lab=VSSA}
+T {as MDP8} 1130 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1150 0 0 {name=MKN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1150 0 0 {name=lsw13 lab=TB3}
+C {devices/lab_pin.sym} 1120 1120 0 1 {name=lsw14 lab=SN8}
+C {devices/lab_pin.sym} 1120 1180 0 1 {name=lsw15 lab=VSSA}
+C {devices/lab_pin.sym} 1120 1150 0 1 {name=lsw16 lab=VSSA}
+T {as MKP8} 1130 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MDP4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1000 0 0 {name=lsw17 lab=T2}
+C {devices/lab_pin.sym} 1520 970 0 1 {name=lsw18 lab=OUTN}
+C {devices/lab_pin.sym} 1520 1030 0 1 {name=lsw19 lab=PDP4}
+C {devices/lab_pin.sym} 1520 1000 0 1 {name=lsw20 lab=VSSA}
+T {as MDP8} 1530 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1150 0 0 {name=MKP4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1480 1150 0 0 {name=lsw21 lab=TB2}
+C {devices/lab_pin.sym} 1520 1120 0 1 {name=lsw22 lab=SP4}
+C {devices/lab_pin.sym} 1520 1180 0 1 {name=lsw23 lab=VSSA}
+C {devices/lab_pin.sym} 1520 1150 0 1 {name=lsw24 lab=VSSA}
+T {as MKP8} 1530 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=MDN4 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1000 0 0 {name=lsw25 lab=T2}
+C {devices/lab_pin.sym} 1820 970 0 1 {name=lsw26 lab=OUTP}
+C {devices/lab_pin.sym} 1820 1030 0 1 {name=lsw27 lab=PDN4}
+C {devices/lab_pin.sym} 1820 1000 0 1 {name=lsw28 lab=VSSA}
+T {as MDP8} 1830 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1150 0 0 {name=MKN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1150 0 0 {name=lsw29 lab=TB2}
+C {devices/lab_pin.sym} 1820 1120 0 1 {name=lsw30 lab=SN4}
+C {devices/lab_pin.sym} 1820 1180 0 1 {name=lsw31 lab=VSSA}
+C {devices/lab_pin.sym} 1820 1150 0 1 {name=lsw32 lab=VSSA}
+T {as MKP8} 1830 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1000 0 0 {name=MDP2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 1000 0 0 {name=lsw33 lab=T1}
+C {devices/lab_pin.sym} 2220 970 0 1 {name=lsw34 lab=OUTN}
+C {devices/lab_pin.sym} 2220 1030 0 1 {name=lsw35 lab=PDP2}
+C {devices/lab_pin.sym} 2220 1000 0 1 {name=lsw36 lab=VSSA}
+T {as MDP8} 2230 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1150 0 0 {name=MKP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2180 1150 0 0 {name=lsw37 lab=TB1}
+C {devices/lab_pin.sym} 2220 1120 0 1 {name=lsw38 lab=SP2}
+C {devices/lab_pin.sym} 2220 1180 0 1 {name=lsw39 lab=VSSA}
+C {devices/lab_pin.sym} 2220 1150 0 1 {name=lsw40 lab=VSSA}
+T {as MKP8} 2230 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1000 0 0 {name=MDN2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 1000 0 0 {name=lsw41 lab=T1}
+C {devices/lab_pin.sym} 2520 970 0 1 {name=lsw42 lab=OUTP}
+C {devices/lab_pin.sym} 2520 1030 0 1 {name=lsw43 lab=PDN2}
+C {devices/lab_pin.sym} 2520 1000 0 1 {name=lsw44 lab=VSSA}
+T {as MDP8} 2530 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1150 0 0 {name=MKN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2480 1150 0 0 {name=lsw45 lab=TB1}
+C {devices/lab_pin.sym} 2520 1120 0 1 {name=lsw46 lab=SN2}
+C {devices/lab_pin.sym} 2520 1180 0 1 {name=lsw47 lab=VSSA}
+C {devices/lab_pin.sym} 2520 1150 0 1 {name=lsw48 lab=VSSA}
+T {as MKP8} 2530 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1000 0 0 {name=MDP1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2880 1000 0 0 {name=lsw49 lab=T0}
+C {devices/lab_pin.sym} 2920 970 0 1 {name=lsw50 lab=OUTN}
+C {devices/lab_pin.sym} 2920 1030 0 1 {name=lsw51 lab=PDP1}
+C {devices/lab_pin.sym} 2920 1000 0 1 {name=lsw52 lab=VSSA}
+T {as MDP8} 2930 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 1150 0 0 {name=MKP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2880 1150 0 0 {name=lsw53 lab=TB0}
+C {devices/lab_pin.sym} 2920 1120 0 1 {name=lsw54 lab=SP1}
+C {devices/lab_pin.sym} 2920 1180 0 1 {name=lsw55 lab=VSSA}
+C {devices/lab_pin.sym} 2920 1150 0 1 {name=lsw56 lab=VSSA}
+T {as MKP8} 2930 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1000 0 0 {name=MDN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3180 1000 0 0 {name=lsw57 lab=T0}
+C {devices/lab_pin.sym} 3220 970 0 1 {name=lsw58 lab=OUTP}
+C {devices/lab_pin.sym} 3220 1030 0 1 {name=lsw59 lab=PDN1}
+C {devices/lab_pin.sym} 3220 1000 0 1 {name=lsw60 lab=VSSA}
+T {as MDP8} 3230 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1150 0 0 {name=MKN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3180 1150 0 0 {name=lsw61 lab=TB0}
+C {devices/lab_pin.sym} 3220 1120 0 1 {name=lsw62 lab=SN1}
+C {devices/lab_pin.sym} 3220 1180 0 1 {name=lsw63 lab=VSSA}
+C {devices/lab_pin.sym} 3220 1150 0 1 {name=lsw64 lab=VSSA}
+T {as MKP8} 3230 1100 0 0 0.2 0.2 {}
