@@ -93,7 +93,7 @@ datasheet-plots:
 # crossings of the ranges, outside CI -----------------------------------------
 
 CROSS_CONFIG  := benches/crossings/crossings.toml
-CROSS_BENCHES := unit startup headroom cm_loop noise trim
+CROSS_BENCHES := unit startup headroom cm_loop noise trim filter_hd3
 CROSS_CORNERS := ss_cold ff_hot_low ss_cold_low_passives ff_hot_high_passives
 
 crossings: all

@@ -569,3 +569,31 @@ in the following table.
        error exceeds 0.25%.
      - ``tests/test_trim.py``: late step refused, averaging, the error
        estimate against the scatter of seeded captures
+
+9 Review of the landed start-up and filter
+==========================================
+
+The landed benches were run again at the conditions that they had left out,
+and the findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - With uic the start-up bench began with charged bias lines; from 0 V
+       the core reached 0.82 of its current at ss_hot.
+     - breaks startup
+     - A VBP ratio sense holds the injector to two thirds of the current.
+     - ``startup``: startup_crossings, startup_from_zero
+   * - 49
+     - At ff, 125 C with code 2, HD3 read -46.8 dBc: off trim segments leak
+       their tails through floating pairs into node x.
+     - stretch row
+     - Each off segment's pair drains are switched off its node.
+     - ``filter_hd3``: filter_hd3_fast_hot at ff_cold, 125 C, code 2

@@ -80,7 +80,7 @@ not take the analog corners).
 | settled differential output step for the same word step | at least 0.08 | 0.10616 | V | ff_cold | 0.10616 | 0.13241 | met on the schematic |
 | analog supply power at mid code with the clock running, from a transient | at most 2 | 1.8627 | mW | tt | 1.6719 | 1.8627 | met on the schematic |
 | model cutoff against the transistors, model parameters from block runs at the same corner | at most 3 | 1.3036 | % | ss_hot | 0.97141 | 1.3036 | met on the schematic |
-| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 121.84 | dBc | ss_cold | 121.84 | 122.06 | met on the schematic (stretch) |
+| model in-band SFDR over a long record with 0.25% cell mismatch | at least 72 | 121.84 | dBc | ss_cold | 121.84 | 122.06 | met with DEM high (stretch); missed with DEM low, 71.13 dBc |
 | failures of the self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | output bits unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | setup slack at 122.88 MHz with a 5% derate, printed for the slow and the fast corner | at least 0 | 1.9443 | ns | tt | 1.9443 | 3.1546 | met |
@@ -223,13 +223,15 @@ and 125 C (1.2 V) and at 1.08 and 1.32 V (27 C), where the budget is 1%
     python3 -m delta_tune.trim CAPTURE [CAPTURE ...]
 
 from captures of OUTP and OUTN at 100 MS/s to 1 GS/s, 12 bits over +-0.5 V,
-up to 1.5 mV rms of noise a channel, at least 2 us after the step of the
-datasheet's procedure (section 8); the procedure averages the captures of one
+up to 1.5 mV rms of noise a channel, each output loaded as on the board by
+100 kOhm and 10 pF to VSSA (the probe's capacitance counted in the 10 pF), at
+least 2 us after the step of the datasheet's procedure (section 8); the procedure averages the captures of one
 part and names how many more it needs while its estimated error exceeds
 0.25%: about 150 at 100 MS/s and 1.5 mV, about 16 at 1 GS/s (seeded synthetic captures, a run outside CI named in the datasheet, section 8.1). The DEM pin
 selects the thermometer code (low) or data-weighted averaging of the cells
-(high); every row above holds with the thermometer code, and the power and SFDR
-rows and a whole-macro step at tt (bench `macro_dem`) hold in DEM mode too.
+(high). Every row above but the model's SFDR holds with the thermometer
+code; the SFDR row holds with DEM high alone, and the power rows and a
+whole-macro step at tt (bench `macro_dem`) hold in DEM mode too.
 
 ### 1.1 Run time
 

@@ -165,3 +165,29 @@ with bcs).
 | The CI run of commit 5cdbb7d judged the one-trim rows at tt alone | A row with `samples` runs its mismatch samples at the typical corner unless it names its corners | The three one-trim rows name tt, ss and ff: twelve runs in the CI run of commit 2d50c5f |
 | The same CI run failed the planted fault on the Gm3 and Gm4 segment | Its patch was made before the loop sinks of `dt_gm.sch` were resized, and no longer applied | The patch was made again from the cell as drawn; the fault was caught at ss_hot (model_own_cutoff 0.875 MHz) by `signoff run --only faults` and in CI |
 | `make datasheet-plots` stopped on the response plot | Its line styles were keyed on the old nominal code 6 | Keyed on the script's nominal code, 7 |
+
+## 9 Start-up from an unpowered chip
+
+The runs below are `signoff sim` runs of the startup bench on the schematic
+core and filter with the extracted cell array, every source ramped from 0 V
+over 10 us; the figures are each bias current 10 us after the ramp as a
+fraction of its operating-point value.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The start-up bench read 0.997 to 1.017 at every corner while the core, started from 0 V, reached only 0.823 of its current at ss_hot (commit cb518c8) | The transient ran with `uic`, and with `uic` ngspice loads every `.nodeset` value as the node's initial voltage, so the ramp began with VBP, VBN and the filter near their operating levels | The transient runs without `uic`, so its first point is the operating point with every source at zero. The bench prints the highest saved node voltage at that point (row startup_from_zero) and judges the sink reference MN3 as well: 0.823 for the core and 0.760 for MN3 at ss_hot with the old start-up |
+| The core reached 0.823 and its sink reference 0.760 of their currents at ss_hot, 0.909 for the core at tt, 1.08 V, 125 C | The sense device MS1, a copy of MN2, let the injector go once the core conducted at about 3% of its current. From there the core charged about 1 nF of tail and sink gates on its own positive feedback, which took 10 to 20 us at 125 C | The start-up compares a copy of MP1 with a degenerated replica of MP2, both driven by VBP, and holds the injector until their ratio passes 6.4 of the operating point's 8: at least 0.996 at every corner and at the points of startup_crossings (commit c3c1f29) |
+| The first ratio sense, an NMOS copy of MN2 on NC against a PMOS copy of MP1, let go at 5% of the core current and kicked again during the ramp at tt, and at ss_cold never kicked (core 0.009 of its current) | NC lags VBP by its 35 pF while the core current is small, so the sense saw too little of MP2's branch; at ss_cold every current was leakage and the sense node followed VDDA through its junction capacitance | The replica of MP2 with its own 20 x RC resistor and a small NMOS mirror, which follows VBP within about 50 ns, and 0.3 pF from the sense node to VSSA |
+
+## 10 HD3 at the fast, hot corner
+
+The runs below are `signoff sim` runs of the filter_hd3 bench (the filter
+alone, schematic) at ff with the best-case passives, 125 C, 1.08 and 1.32 V,
+at trim code 2, the code that the trim procedure returns for an ff part.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| HD3 read -47.96 and -47.38 dBc at 1.08 and 1.32 V (limit -50), while the bench read -60.8 dBc or better at the sign-off corners (commit cb518c8) | The bench ran only at code 7 and at the sign-off corners, and its tone was a fixed 150 uA into the rppd loads, 0.284 V peak differential at the best-case resistor | The tone is scaled to the load that an operating point reads, so it is 0.3 V peak differential at every corner, and the row filter_hd3_fast_hot runs at ff_cold's process and passives at 125 C, both supplies and code 2: -47.35 and -46.77 dBc |
+| Node x carried HD3 of -37 dB there, against -57 dB at tt, code 7; the output -47 dB | No conducting device on node x left saturation over the tone (the x sinks kept 30 mV; the least margin, 2.9 mV, was the Gm4 sinks' on the output), and node x set 17 mV lower or 21 mV higher moved HD3 by under 1 dB. The switched-off segments did it: their tails leak at ff and 125 C, and each floating pair steers that leakage into node x and the output by an amount that follows the signal; code 2 leaves 12 of 31 units off. A scratch copy without the off pairs read -51.82 and -51.00 dBc | Pair drain switches and source pull-ups in Gm1 alone (first attempt, 2 um a unit): -50.51 and -50.19 dBc |
+| -50.19 dBc at 1.32 V, close to the limit | Gm3 and Gm4 have off segments on node x and the output too | Drain switches and source pull-downs in Gm3 and Gm4 as well (second attempt): -51.66 and -51.12 dBc, but the Gm2 to Gm4 pairs at the crossing of ff, 125 C, 1.08 V with high passives kept only 3.9 mV (7.7 mV before) |
+| The crossing's pair margin fell to 3.9 mV | The drain switch of 2 um a unit drops part of the pair's drain-source voltage | Switches of 4 um a unit (third attempt, kept): -51.68 and -51.13 dBc, the crossing's pairs 5.6 mV, its trim ratio +0.30 to +0.37% over four samples; noise at 1 kHz at ss_hot 180.85 nV/rtHz (180.78 before) |
