@@ -20,8 +20,19 @@
 * ============================================================================
 * Filter with both loops brought out, and the board
 * ============================================================================
+* The filter sits one level down, as xf.xb, so that the block benches'
+* starting levels reach its nodes; the zero-volt sources name the sink side
+* of each loop cmx and cmo, as in dt_biquad.
+.subckt cm_loop_filter inp inn outp outn vcmx vcmo t0 t1 t2 t3 vbp vbn
++ cmxamp cmxsink cmoamp cmosink vdda vssa
+xb inp inn outp outn vcmx vcmo t0 t1 t2 t3 vbp vbn cmxamp cmx cmoamp cmo
++ vdda vssa dt_biquad_cmfb
+vsinkx cmx cmxsink 0
+vsinko cmo cmosink 0
+.ends cm_loop_filter
+
 xf dacp dacn outp outn vcmx vcmo trim0 trim1 trim2 trim3 gm_vbp gm_vbn
-+ cmxamp cmxsink cmoamp cmosink vdda 0 dt_biquad_cmfb
++ cmxamp cmxsink cmoamp cmosink vdda 0 cm_loop_filter
 rlp outp 0 100k
 rln outn 0 100k
 clp outp 0 10p
@@ -33,15 +44,12 @@ ipx 0 cmxamp dc 0 ac 0
 vpo cmosink cmoamp dc 0 ac 0
 ipo 0 cmoamp dc 0 ac 0
 
-* Pins, node x, its reference and both amplifier outputs near their levels,
-* as in the filter's nodesets of the block benches (those of the array are in
-* front.inc). Without any, the operating point failed gmin and source stepping
-* at ss, -40 C and fell back to a transient start; with these at 0.3 V it
-* went through gmin stepping at every op, and from these levels a plain
-* Newton start converges (52 iterations at ss_cold).
-.nodeset v(dacp)=0.17 v(dacn)=0.17 v(outp)=0.29 v(outn)=0.29
-.nodeset v(xf.xp)=0.345 v(xf.xn)=0.345 v(xf.xref)=0.355 v(xf.xdio)=0.325
-.nodeset v(cmxamp)=0.325 v(cmxsink)=0.325 v(cmoamp)=0.325 v(cmosink)=0.325
+* Starting levels as in the block benches (those of the array are in
+* front.inc), and both amplifier outputs near their levels. Without them the
+* operating point failed gmin and source stepping and fell back to a
+* transient start.
+.include $ROOT/benches/parts/filter_nodesets.inc
+.nodeset v(cmxamp)=0.325 v(cmoamp)=0.325
 
 .control
 set num_threads=1
@@ -51,7 +59,7 @@ foreach code 0 7 15
   reset
   op
   * node x against its own reference, the output against VCMO
-  let ex = 1000*((v(xf.xp) + v(xf.xn))/2 - v(xf.xref))
+  let ex = 1000*((v(xf.xb.xp) + v(xf.xb.xn))/2 - v(xf.xb.xref))
   let eo = 1000*((v(outp) + v(outn))/2 - v(vcmo))
   echo "cm_error_mv = $&ex"
   echo "cm_error_mv = $&eo"

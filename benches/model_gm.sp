@@ -21,6 +21,7 @@ vdda  vdda 0 {vdd}
 xcore gm_vbp gm_vbn vdda 0 dt_gmcore
 .include $ROOT/benches/parts/trim_code.inc
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
+.nodeset v(xcore.sense)={vdd-0.15} v(xcore.kick)=0 v(xcore.dio)=0.25
 
 * common-mode loop outputs, held at their levels in the biquad
 vcmx cmx 0 {node_cmx}

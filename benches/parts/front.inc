@@ -15,6 +15,7 @@ xcore gm_vbp gm_vbn vdda 0 dt_gmcore
 * Without these the operating point failed gmin and source stepping at ss,
 * -40 C and fell back to a transient start.
 .nodeset v(gm_vbp)={vdd-0.55} v(gm_vbn)=0.3
+.nodeset v(xcore.sense)={vdd-0.15} v(xcore.kick)=0 v(xcore.dio)=0.25
 .nodeset v(vbp)={vdd-0.6} v(vbc)={vdd-0.85} v(iref)=0.5 v(vcmx)=0.24 v(vcmo)=0.28
 
 * static thermometer code, clock low so that every latch is transparent

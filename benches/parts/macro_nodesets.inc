@@ -11,6 +11,7 @@
 
 * bias and constant-gm core
 .nodeset v(xdut.gm_vbp)={vdd-0.55} v(xdut.gm_vbn)=0.3
+.nodeset v(xdut.xcore.sense)={vdd-0.15} v(xdut.xcore.kick)=0 v(xdut.xcore.dio)=0.25
 .nodeset v(xdut.vbp)={vdd-0.6} v(xdut.vbc)={vdd-0.85} v(iref)=0.5 v(xdut.vcmx)=0.24 v(xdut.vcmo)=0.28
 
 * DAC nodes, output, node x, its reference and the loop nets

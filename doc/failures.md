@@ -191,3 +191,4 @@ at trim code 2, the code that the trim procedure returns for an ff part.
 | Node x carried HD3 of -37 dB there, against -57 dB at tt, code 7; the output -47 dB | No conducting device on node x left saturation over the tone (the x sinks kept 30 mV; the least margin, 2.9 mV, was the Gm4 sinks' on the output), and node x set 17 mV lower or 21 mV higher moved HD3 by under 1 dB. The switched-off segments did it: their tails leak at ff and 125 C, and each floating pair steers that leakage into node x and the output by an amount that follows the signal; code 2 leaves 12 of 31 units off. A scratch copy without the off pairs read -51.82 and -51.00 dBc | Pair drain switches and source pull-ups in Gm1 alone (first attempt, 2 um a unit): -50.51 and -50.19 dBc |
 | -50.19 dBc at 1.32 V, close to the limit | Gm3 and Gm4 have off segments on node x and the output too | Drain switches and source pull-downs in Gm3 and Gm4 as well (second attempt): -51.66 and -51.12 dBc, but the Gm2 to Gm4 pairs at the crossing of ff, 125 C, 1.08 V with high passives kept only 3.9 mV (7.7 mV before) |
 | The crossing's pair margin fell to 3.9 mV | The drain switch of 2 um a unit drops part of the pair's drain-source voltage | Switches of 4 um a unit (third attempt, kept): -51.68 and -51.13 dBc, the crossing's pairs 5.6 mV, its trim ratio +0.30 to +0.37% over four samples; noise at 1 kHz at ss_hot 180.85 nV/rtHz (180.78 before) |
+| The first CI run of the new cells (commit 9591792) noted ngspice's transient fallback at five operating points: headroom and startup at tt, -40 C, 1.08 V, cm_loop at ff_cold, code 7, trim at ss_cold sample 2 and one_trim at tt sample 2; the headroom run took 25 minutes | The benches' starting levels put an off segment's sources near its drain, where they no longer sit, and left the floating pair drains of Gm3 and Gm4 and the start-up's inner nodes at 0 V; cm_loop gave the segments no starting levels at all | Off sources start at VDDA (Gm1) and VSSA (Gm3, Gm4), the pair drains near their node, the start-up's SENSE, KICK and DIO at their levels, and cm_loop takes the block benches' starting levels: plain Newton at every one of those points (`signoff sim` of headroom and startup at tt, cm_loop at ff_cold, trim at ss_cold, one_trim at tt) |
